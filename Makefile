@@ -1,0 +1,51 @@
+CONFIG := signoff/gannet_quench.toml
+BENCHES := quench deadtime column supply trim
+
+.PHONY: all rtl typical test test-logic test-cosim test-scripts check signoff pending clean
+
+all: typical
+
+# Compiled logic for Icarus and ngspice's d_cosim
+rtl: build/rtl/trim_search.vvp
+
+build/rtl/trim_search.vvp: rtl/trim_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/trim_search_tb.vvp: rtl/trim_search.sv tests/trim_search_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Whole circuit at the typical corner, one bench after another
+typical: rtl
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Own tests: logic bench, co-simulation smoke run, bench scripts
+test: test-logic test-cosim test-scripts
+
+test-logic: build/rtl/trim_search_tb.vvp
+	python3 tests/listed_misses.py tests/logic_misses vvp -n -N build/rtl/trim_search_tb.vvp
+
+test-cosim: rtl
+	timeout 600 ngspice -b tests/cases/cosim_smoke.sp
+
+test-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Every configuration in signoff/, then the list of what is still open
+signoff: rtl
+	status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "Still open (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@echo "Still open (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

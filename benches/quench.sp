@@ -1,0 +1,85 @@
+quench: isolated photon, then ten cycles of saturating light
+.include benches/spad.sp
+.include benches/rails.sp
+
+* reference current, sunk from the DAC's reference diode
+iref iref 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
+rref iref 0 1g
+cref iref 0 50f
+
+* photon at 1 us, once the reference has settled, saturating light from 1.1 us
+.param t_photon = 1u t_light = 1.1u t_end = 1.6u
+.csparam t_light = {t_light} t_end = {t_end}
+vlight light 0 pwl(0 0 {t_photon} 0 {t_photon + 10p} 1 {t_photon + 60p} 1 {t_photon + 70p} 0
++ {t_light} 0 {t_light + 10p} 1)
+
+xspad cathode anode light record spad
+
+* hold-off bias at code 10, bits tied through 10 kohm
+xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
+rb0 b0 0 10k
+rb1 b1 vdd 10k
+rb2 b2 0 10k
+rb3 b3 vdd 10k
+rb4 b4 0 10k
+
+* pixel, selected onto an estimated bus and its receiver
+xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
+cbus col 0 40f
+xrx col event vddl vdd 0 level_down
+xlogic event event_n vddl 0 rx_load
+
+* statistics line pull-ups standing for the tile's counters
+xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
+xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
+crow rowline 0 30f
+ccol colline 0 30f
+
+.subckt rx_load a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends rx_load
+
+.tran 1n {t_end}
+.save v(anode) v(cathode) v(light) v(record) v(xspad.aval) v(xspad.build) v(xpix.sn)
+
+.control
+run
+
+* avalanche current and excess bias
+let excess = v(cathode) - v(anode) - 10
+let current_ma = v(xspad.aval) * v(xspad.build) * (excess + abs(excess)) / 2 / 500 * 1000
+
+* quench time of every cycle, onset to excess bias at zero
+let t_stop = t_end - 1n
+meas tran total find v(record) at=$&t_stop
+let worst = 0
+let cycles = 0
+let k = 1
+while k <= total
+  meas tran onset when v(xspad.aval)=0.5 rise=$&k
+  meas tran quenched when excess=0 fall=1 from=$&onset
+  let q = quenched - onset
+  if q > worst
+    let worst = q
+  end
+  let cycles = cycles + 1
+  let k = k + 1
+end
+
+meas tran peak max current_ma from=100n
+meas tran count_light find v(record) at=$&t_stop
+meas tran count_dark find v(record) at=$&t_light
+
+* one avalanche before the light and at least ten under it, or no figure
+let saturated = count_light - count_dark
+if count_dark = 1 & saturated >= 10 & cycles >= 11
+  let quench_ns = worst * 1e9
+  let peak_ma = peak
+  echo "quench_ns = $&quench_ns"
+  echo "peak_ma = $&peak_ma"
+end
+echo "cycles = $&cycles"
+echo "saturated_cycles = $&saturated"
+.endc
+.end

@@ -1,0 +1,92 @@
+reset_photon: photons swept through the reset, SPAD firing at any sustainable excess bias
+.include benches/spad.sp
+.include benches/rails.sp
+
+* reference current, sunk from the DAC's reference diode
+iref iref 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
+rref iref 0 1g
+cref iref 0 50f
+
+* 50 ps photons every 370 ps from 1 us to 1.4 us, so that they land at every phase of the reset
+.param t_on = 1u t_off = 1.4u t_end = 1.56u
+.csparam t_on = {t_on} t_off = {t_off} t_end = {t_end}
+vlight light 0 pulse(0 1 {t_on} 10p 10p 40p 370p 1081)
+xspad cathode anode light record spad vtrig=0.05
+
+* hold-off bias at code 10, bits tied through 10 kohm
+xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
+rb0 b0 0 10k
+rb1 b1 vdd 10k
+rb2 b2 0 10k
+rb3 b3 vdd 10k
+rb4 b4 0 10k
+
+* pixel, selected onto an estimated bus and its receiver
+xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
+cbus col 0 40f
+xrx col event vddl vdd 0 level_down
+xlogic event event_n vddl 0 rx_load
+xevents event event_count edge_counter threshold=0.6
+
+* statistics line pull-ups standing for the tile's counters
+xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
+xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
+crow rowline 0 30f
+ccol colline 0 30f
+
+* anode forcing for the trip sweep, open during the transient
+vforce force 0 0
+rforce force anode 1e12
+
+.subckt rx_load a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends rx_load
+
+.tran 1n {t_end}
+.save v(anode) v(cathode) v(record) v(event_count) v(xspad.aval) v(xspad.build) v(xpix.hold) v(xpix.sn)
+
+.control
+run
+let excess = v(cathode) - v(anode) - 10
+let current_ma = v(xspad.aval) * v(xspad.build) * (excess + abs(excess)) / 2 / 500 * 1000
+
+* every avalanche ends, and gives exactly one event
+meas tran avalanches find v(record) at=$&t_end
+meas tran still_on find v(xspad.aval) at=$&t_end
+let n = avalanches
+let k = 1
+let balance = 10
+let in_reset = 0
+while k <= n
+  meas tran onset when v(xspad.aval)=0.5 rise=$&k
+  let probe = onset + 1n
+  meas tran hold_later find v(xpix.hold) at=$&probe
+  if hold_later < 1.65
+    meas tran level find v(anode) at=$&probe
+    let in_reset = in_reset + 1
+    if level < balance
+      let balance = level
+    end
+  end
+  let k = k + 1
+end
+meas tran events find v(event_count) at=$&t_end
+let locked = still_on gt 0.5
+let reset_misses = abs(events - avalanches) + locked
+echo "avalanches = $&avalanches"
+echo "events = $&events"
+echo "photons_in_reset = $&in_reset"
+echo "reset_misses = $&reset_misses"
+if in_reset > 0
+  echo "balance_v = $&balance"
+end
+meas tran peak max current_ma from=$&t_on
+echo "reset_peak_ma = $&peak"
+
+* static sense trip, with the anode forced
+alter rforce resistance=1
+dc vforce 0 2 0.005
+meas dc trip_v when v(xpix.sn)=1.65 fall=1
+.endc
+.end

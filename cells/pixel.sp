@@ -1,0 +1,116 @@
+* gannet-quench pixel
+.subckt pixel anode hbias sel sel_n col rowline colline vdd vss
+
+* limiter pair, also the reset path
+xsw anode sw lim vss sg13_hv_nmos w=3u l=0.45u
+xlim lim vss vss rppd w=1u l=5.4u
+
+* anode sense, NMOS-heavy so it trips near 1 V
+xsen_n sn anode vss vss sg13_hv_nmos w=4u l=0.45u
+xsen_p sn anode vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* quench pull-up
+xq anode qn vdd vdd sg13_hv_pmos w=3u l=0.45u
+
+* hold latch, set in one gate by a trip while armed, cleared by the timer
+xh_pa hold_m sn vdd vdd sg13_hv_pmos w=3u l=0.45u
+xh_pb hold dn hold_m vdd sg13_hv_pmos w=3u l=0.45u
+xh_pc hold hb vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xh_na hold_n sn vss vss sg13_hv_nmos w=1.5u l=0.45u
+xh_nb hold_n dn vss vss sg13_hv_nmos w=1.5u l=0.45u
+xh_nc hold hb hold_n vss sg13_hv_nmos w=1.5u l=0.45u
+xhb_n1 hb ready hb_m vss sg13_hv_nmos w=1u l=0.45u
+xhb_n2 hb_m hold vss vss sg13_hv_nmos w=1u l=0.45u
+xhb_p1 hb ready vdd vdd sg13_hv_pmos w=1.5u l=0.45u
+xhb_p2 hb hold vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xh2_n held hb vss vss sg13_hv_nmos w=1u l=0.45u
+xh2_p held hb vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* break-before-make: the switch opens before the quench turns on, and back
+* The quench follows the hold itself, not hb, so that a hold set by the reset
+* timeout quenches at once while the timer capacitor is still being emptied.
+xw_n1 sw hold vss vss sg13_hv_nmos w=2u l=0.45u
+xw_n2 sw qon vss vss sg13_hv_nmos w=0.5u l=0.45u
+xw_p1 sw_m hold vdd vdd sg13_hv_pmos w=4u l=0.45u
+xw_p2 sw qon sw_m vdd sg13_hv_pmos w=4u l=0.45u
+xhn_n hold_b hold vss vss sg13_hv_nmos w=1u l=0.45u
+xhn_p hold_b hold vdd vdd sg13_hv_pmos w=2u l=0.45u
+xqo_n1 qon hold_b vss vss sg13_hv_nmos w=1.5u l=0.45u
+xqo_n2 qon sw vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqo_p1 qon_m hold_b vdd vdd sg13_hv_pmos w=2u l=0.45u
+xqo_p2 qon sw qon_m vdd sg13_hv_pmos w=2u l=0.45u
+xqn_n qn qon vss vss sg13_hv_nmos w=2u l=0.45u
+xqn_p qn qon vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* arm latch, set once the anode is below the trip or by the reset timeout
+xd_n1 dn sn vss vss sg13_hv_nmos w=1.5u l=0.45u
+xd_n2 dn timeout vss vss sg13_hv_nmos w=0.5u l=0.45u
+xd_n3 dn arm vss vss sg13_hv_nmos w=0.5u l=0.45u
+xd_p1 dn_m1 sn vdd vdd sg13_hv_pmos w=2u l=0.45u
+xd_p2 dn_m2 timeout dn_m1 vdd sg13_hv_pmos w=2u l=0.45u
+xd_p3 dn arm dn_m2 vdd sg13_hv_pmos w=2u l=0.45u
+xa_n1 arm held vss vss sg13_hv_nmos w=1u l=0.45u
+xa_n2 arm dn vss vss sg13_hv_nmos w=1u l=0.45u
+xa_p1 arm_m held vdd vdd sg13_hv_pmos w=3u l=0.45u
+xa_p2 arm dn arm_m vdd sg13_hv_pmos w=3u l=0.45u
+
+* reset timeout, slow to rise after the hold ends and quick to fall
+xto_n to_c held vss vss sg13_hv_nmos w=0.5u l=0.45u
+xto_p to_c held vdd vdd sg13_hv_pmos w=0.3u l=6u
+xto1_n to_b to_c vss vss sg13_hv_nmos w=0.5u l=0.45u
+xto1_p to_b to_c vdd vdd sg13_hv_pmos w=1u l=0.45u
+xto2_n timeout to_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xto2_p timeout to_b vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* hold-off current turned around
+xtd hbias hbias vss vss sg13_hv_nmos w=1u l=4u
+xtm tp hbias vss vss sg13_hv_nmos w=1u l=4u
+xtp tp tp vdd vdd sg13_hv_pmos w=2u l=4u
+xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u
+
+* timer capacitor, accumulation-mode PMOS with its well at ground
+xtc vss tcap vss vss sg13_hv_pmos w=9.6u l=4u
+
+* discharge while armed
+xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u
+
+* threshold inverter, current-source load from the timer mirror
+xth_n thr tcap vss vss sg13_hv_nmos w=8u l=1u
+xth_p thr vss vdd vdd sg13_hv_pmos w=0.3u l=6u
+xth_r thr dn vdd vdd sg13_hv_pmos w=1u l=0.45u
+xth_f thr expire thr_f vss sg13_hv_nmos w=0.5u l=0.45u
+xth_g thr_f dn vss vss sg13_hv_nmos w=0.5u l=0.45u
+xex_n expire thr vss vss sg13_hv_nmos w=0.3u l=4u
+xex_p expire thr vdd vdd sg13_hv_pmos w=2u l=0.45u
+xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
+xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* output one-shot
+xos_r held os_c vss rppd w=0.5u l=75u
+xos_c vss os_c vss vss sg13_hv_nmos w=6.5u l=6.5u
+xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u
+xoi_n os_n os_c vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoi_p os_n os_c vdd vdd sg13_hv_pmos w=1u l=0.45u
+xop_n1 pn held pn_m vss sg13_hv_nmos w=1u l=0.45u
+xop_n2 pn_m os_n vss vss sg13_hv_nmos w=1u l=0.45u
+xop_p1 pn held vdd vdd sg13_hv_pmos w=1u l=0.45u
+xop_p2 pn os_n vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* output inverter, column gate and statistics pull-downs
+xout_n out pn vss vss sg13_hv_nmos w=1u l=0.45u
+xout_p out pn vdd vdd sg13_hv_pmos w=2u l=0.45u
+xtg_n out sel col vss sg13_hv_nmos w=1u l=0.45u
+xtg_p out sel_n col vdd sg13_hv_pmos w=1u l=0.45u
+xrow rowline out vss vss sg13_hv_nmos w=1u l=0.45u
+xcol colline out vss vss sg13_hv_nmos w=1u l=0.45u
+
+* estimated wire loads, removed once the pixel is drawn
+cw_anode anode vss 10f
+cw_sn sn vss 1f
+cw_hold hold vss 1f
+cw_sw sw vss 1f
+cw_qn qn vss 1f
+cw_tcap tcap vss 2f
+cw_thr thr vss 1f
+cw_out out vss 3f
+.ends pixel
