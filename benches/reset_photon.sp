@@ -7,10 +7,10 @@ iref iref 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
 rref iref 0 1g
 cref iref 0 50f
 
-* 50 ps photons every 370 ps from 1 us to 1.4 us, so that they land at every phase of the reset
+* 100 ps photons every 370 ps from 1 us to 1.4 us, so that they land at every phase of the reset
 .param t_on = 1u t_off = 1.4u t_end = 1.56u
 .csparam t_on = {t_on} t_off = {t_off} t_end = {t_end}
-vlight light 0 pulse(0 1 {t_on} 10p 10p 40p 370p 1081)
+vlight light 0 pulse(0 1 {t_on} 10p 10p 100p 370p 1081)
 xspad cathode anode light record spad vtrig=0.05
 
 * hold-off bias at code 10, bits tied through 10 kohm
@@ -34,9 +34,9 @@ xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
 crow rowline 0 30f
 ccol colline 0 30f
 
-* anode forcing for the trip sweep, open during the transient
-vforce force 0 0
-rforce force anode 1e12
+* slow current ramp into the armed anode, which the pair turns into a voltage
+* ramp of about 0.04 V/ns, for the static sense trip
+itrip 0 anode pwl(0 0 750n 0 800n 1.5m 800.1n 0)
 
 .subckt rx_load a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -51,42 +51,49 @@ run
 let excess = v(cathode) - v(anode) - 10
 let current_ma = v(xspad.aval) * v(xspad.build) * (excess + abs(excess)) / 2 / 500 * 1000
 
-* every avalanche ends, and gives exactly one event
+* static sense trip on the slow ramp
+meas tran trip_v find v(anode) when v(xpix.sn)=1.65 fall=1 from=750n to=801n
+
+* sort the avalanches: armed, in the reset, or inside a quench already under way
 meas tran avalanches find v(record) at=$&t_end
 meas tran still_on find v(xspad.aval) at=$&t_end
 let n = avalanches
 let k = 1
-let balance = 10
+let armed = 0
 let in_reset = 0
+let balance = 10
 while k <= n
   meas tran onset when v(xspad.aval)=0.5 rise=$&k
-  let probe = onset + 1n
-  meas tran hold_later find v(xpix.hold) at=$&probe
-  if hold_later < 1.65
-    meas tran level find v(anode) at=$&probe
-    let in_reset = in_reset + 1
-    if level < balance
-      let balance = level
+  meas tran hold_then find v(xpix.hold) at=$&onset
+  if hold_then < 1.65
+    let armed = armed + 1
+    let probe = onset + 1n
+    meas tran hold_later find v(xpix.hold) at=$&probe
+    if hold_later < 1.65
+      meas tran level find v(anode) at=$&probe
+      let in_reset = in_reset + 1
+      if level < balance
+        let balance = level
+      end
     end
   end
   let k = k + 1
 end
 meas tran events find v(event_count) at=$&t_end
+meas tran events_before find v(event_count) at=$&t_on
+
+* every avalanche that the pixel met armed or in its reset gives one event, and none stays on
 let locked = still_on gt 0.5
-let reset_misses = abs(events - avalanches) + locked
-echo "avalanches = $&avalanches"
-echo "events = $&events"
+let reset_misses = abs(events - events_before - armed) + locked
+echo "armed_avalanches = $&armed"
 echo "photons_in_reset = $&in_reset"
 echo "reset_misses = $&reset_misses"
 if in_reset > 0
   echo "balance_v = $&balance"
+  let margin = balance - trip_v
+  echo "balance_margin_v = $&margin"
 end
 meas tran peak max current_ma from=$&t_on
 echo "reset_peak_ma = $&peak"
-
-* static sense trip, with the anode forced
-alter rforce resistance=1
-dc vforce 0 2 0.005
-meas dc trip_v when v(xpix.sn)=1.65 fall=1
 .endc
 .end

@@ -29,7 +29,7 @@ cbuild build 0 1f
 bbuild 0 build i = v(aval) * (1 - v(build)) * {1f / tbuild} - (1 - v(aval)) * v(build) * 50u
 
 * avalanche current through the series resistance
-bav cathode anode i = v(aval) * v(build) * max(v(cathode, anode) - {vbd}, 0) / {rs}
+bav cathode anode i = v(aval) * v(build) * (v(excess) + sqrt(v(excess) * v(excess) + 1e-6)) / 2 / {rs}
 
 * avalanche record
 xrecord aval record edge_counter threshold=0.5

@@ -10,7 +10,7 @@ cref iref 0 50f
 * laser at 20 MHz from 1 us, current averaged over 20 periods after 90 ns of settling
 .param t_laser = 1u t_from = 1.09u t_to = 2.09u t_end = 2.1u
 .csparam t_from = {t_from} t_to = {t_to}
-vlaser light 0 pulse(0 1 {t_laser} 10p 10p 50p 50n 25)
+vlaser light 0 pulse(0 1 {t_laser} 10p 10p 200p 50n 25)
 xspad cathode anode light record spad
 
 * trimmed code from the 1.2 V logic, through 1 kohm

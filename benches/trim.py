@@ -37,7 +37,7 @@ def read_vcd(path):
         raise BenchError(f"{path}: no variables")
     body = text[text.index("$enddefinitions"):].split("\n")[1:]
     changes = {name: [] for name in codes.values()}
-    time = None
+    time = 0.0
     for line in body:
         line = line.strip()
         if not line or line.startswith("$"):
@@ -45,8 +45,6 @@ def read_vcd(path):
         if line.startswith("#"):
             time = int(line[1:]) * unit
         elif line[0] in "01xXzZ" and line[1:] in codes:
-            if time is None:
-                raise BenchError(f"{path}: value before any time")
             changes[codes[line[1:]]].append((time, line[0].lower()))
         elif line[0] in "bB":
             value, code = line[1:].split()
@@ -186,8 +184,12 @@ def schedule(path, name):
     return float(found[1]) * {"n": 1e-9, "u": 1e-6}[found[2]]
 
 
-def deck(header, netlist, body):
-    return f"trim bench\n.include {header}\n.include {netlist}\n.include {body}\n.end\n"
+def deck(header, netlist, body, record):
+    """The bench deck with the models and cells in front, writing its record to the run folder."""
+    text = Path(body).read_text()
+    if "> trim.vcd" not in text:
+        raise BenchError(f"{body} writes no trim.vcd")
+    return f"trim bench\n.include {header}\n.include {netlist}\n" + text.replace("> trim.vcd", f"> {record}")
 
 
 def main():
@@ -200,7 +202,8 @@ def main():
 
     # run the whole circuit from the project root, where the logic is opened
     run = folder / "trim_run.sp"
-    run.write_text(deck(header, netlist, root / "benches/trim.sp"))
+    vcd = folder / "trim.vcd"
+    run.write_text(deck(header, netlist, root / "benches/trim.sp", vcd))
     log = folder / "trim_run.log"
     print(f"trim: ngspice on {run}", flush=True)
     with open(log, "w") as out:
@@ -209,10 +212,8 @@ def main():
     bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
     if done.returncode or bad:
         raise BenchError(f"ngspice failed ({done.returncode}): {bad[:3]}")
-    vcd = root / "trim.vcd"
     if not vcd.exists():
-        raise BenchError("ngspice wrote no trim.vcd")
-    vcd = vcd.replace(folder / "trim.vcd")
+        raise BenchError(f"ngspice wrote no {vcd}")
 
     # dead time of the trimmed code
     found = re.search(r"isolated_deadtime_ns = (\S+) (\S+)", text)

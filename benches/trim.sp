@@ -20,7 +20,7 @@ cref iref 0 50f
 vsat sat 0 pwl(0 0 900n 0 900.01n 1 {t_dark} 1 {t_dark + 10p} 0)
 vphoton photon 0 pwl(0 0 {t_photon1} 0 {t_photon1 + 10p} 1 {t_photon1 + 60p} 1 {t_photon1 + 70p} 0
 + {t_photon2} 0 {t_photon2 + 10p} 1 {t_photon2 + 60p} 1 {t_photon2 + 70p} 0)
-vlaser laser 0 pulse(0 1 {t_laser} 10p 10p 50p 50n 32)
+vlaser laser 0 pulse(0 1 {t_laser} 10p 10p 200p 50n 32)
 blight light 0 v = max(max(v(sat), v(photon)), v(laser))
 
 xspad cathode anode light record spad

@@ -7,7 +7,7 @@ xlim lim vss vss rppd w=1u l=5.4u
 
 * anode sense, NMOS-heavy so it trips near 1 V
 xsen_n sn anode vss vss sg13_hv_nmos w=4u l=0.45u
-xsen_p sn anode vdd vdd sg13_hv_pmos w=1u l=0.45u
+xsen_p sn anode vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * quench pull-up
 xq anode qn vdd vdd sg13_hv_pmos w=3u l=0.45u
@@ -68,8 +68,8 @@ xtm tp hbias vss vss sg13_hv_nmos w=1u l=4u
 xtp tp tp vdd vdd sg13_hv_pmos w=2u l=4u
 xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u
 
-* timer capacitor, accumulation-mode PMOS with its well at ground
-xtc vss tcap vss vss sg13_hv_pmos w=9.6u l=4u
+* timer capacitor, PMOS in strong inversion under its well at vdd
+xtc vdd tcap vdd vdd sg13_hv_pmos w=4.75u l=4u
 
 * discharge while armed
 xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u
@@ -86,7 +86,7 @@ xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
 xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * output one-shot
-xos_r held os_c vss rppd w=0.5u l=75u
+xos_r held os_c vss rppd w=0.5u l=66u
 xos_c vss os_c vss vss sg13_hv_nmos w=6.5u l=6.5u
 xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u
 xoi_n os_n os_c vss vss sg13_hv_nmos w=0.5u l=0.45u

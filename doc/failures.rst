@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and its fix.
+Figures are from the schematic benches at the typical corner unless a corner
+is named.
+
+Slow quench from a loaded hold latch
+   The first pixel took 1.54 ns from onset to quench. The hold latch drove
+   nine gates and the one-shot resistor, and its set path ran through a
+   separate NOR. The latch is now set in one OAI gate, its output drives only
+   the switch gate, the hb NAND and an inverter, and the other loads hang on
+   a buffered copy. Quench time fell to 0.6 to 1.0 ns over the corners.
+
+Saturating period longer than the dead time
+   Under saturating light the anode stays below the sense trip for only about
+   0.25 ns, too short for the weak pull-up of the NMOS-heavy sense inverter to
+   set the arm latch. The pixel then waited for the reset timeout, and each
+   saturating cycle was 1 to 2.5 ns longer than an isolated dead time. The
+   arm latch's set path was widened, and later the sense PMOS was doubled,
+   which also raised the trip towards 1.3 V, still well below the 2.1 V
+   balance.
+
+Timer mirror disturbed by the threshold load
+   A current-source load mirrored from the timer, as wide as the timer's own
+   PMOS, moved its channel charge onto the mirror gate each time the
+   threshold node swung. The next ramp then started 1 ns late. The load is
+   now a fixed long-channel PMOS with its gate at ground, which also makes
+   the trip independent of the code.
+
+Dead time not in proportion to 1/(13 + code)
+   With a slow threshold stage and a code-dependent trip, the dead time had
+   a fixed part of 8 ns, and code 0 gave 53.5 ns against the 60 ns of
+   range_long. The threshold stage now has a wide NMOS, a fixed pull-up, a
+   high-trip second stage and regenerative feedback, and the reset path was
+   widened. The fixed part is about 5 ns. The base was cut from 14 to 13
+   units, so code 0 gives 62 to 70 ns and code 31 gives 21 to 24 ns over the
+   corners.
+
+Threshold stage latched at ss_hot
+   The regenerative feedback NMOS held the threshold node at 1.8 V against
+   its reset PMOS at ss_hot, and the pixel never re-armed. The feedback is
+   now in series with an NMOS that the arm latch turns off.
+
+Quench held off after a reset timeout
+   When the timeout ended a stuck reset, the quench waited until the timer
+   capacitor had been emptied, because it followed hb, which the expired
+   timer still held. For 0.6 ns the anode sat at 2.44 V and a SPAD allowed
+   to fire at any excess bias fired twice for one event. The quench now
+   follows the hold latch itself.
+
+Node name clash
+   A new inverter output reused the name of an internal node of the hold
+   OAI, shorting the two, and every pixel stayed in hold after power-up.
+
+Photons before the reference had settled
+   The DAC's reference diode and its gate line charge from the 1 uA
+   reference alone and settle in about 0.5 us. Photons at 200 ns found the
+   pixel still in its power-up hold-off. Every bench now starts its stimulus
+   at 1 us.
+
+Reference shunt taking reference current
+   A 20 Mohm source impedance on the reference sink carried 4 to 9% of the
+   1 uA, so every code's current was high. The sink now has 1 Gohm.
+
+Narrow repeated laser pulses missed
+   50 ps pulses from a repeated PULSE source were stepped over, and the
+   supply bench saw 13 events in 20 laser periods. Repeated light pulses are
+   now 200 ps wide (100 ps in the dense reset sweep), and single photons
+   keep their PWL sources.
+
+Timestep too small
+   Runs stopped at random places with "timestep too small". Three causes were
+   found: the sparse solver on the stiff supply node (fixed with KLU), a
+   kink in the SPAD model's current at zero excess bias (now a smooth
+   softplus), and looser tolerances. The benches run with gear integration,
+   reltol 1e-4 and KLU. Tolerances of 3e-4 and looser, and a trtol of 7 with
+   the XSPICE parts, still fail at some corner.
