@@ -2,18 +2,18 @@
 .subckt pixel anode hbias sel sel_n col rowline colline vdd vss
 
 * limiter pair, also the reset path
-xsw anode sw lim vss sg13_hv_nmos w=3u l=0.45u
-xlim lim vss vss rppd w=1u l=5.4u
+xsw anode sw lim vss sg13_hv_nmos w=3u l=0.45u  ; about 200 ohm, small beside the limiter
+xlim lim vss vss rppd w=1u l=5.4u  ; 1.4 kohm, avalanche balances near 2.1 V at 1.3 mA
 
-* anode sense, NMOS-heavy so it trips near 1 V
+* anode sense, NMOS-heavy, trips at 1.1 to 1.2 V
 xsen_n sn anode vss vss sg13_hv_nmos w=4u l=0.45u
-xsen_p sn anode vdd vdd sg13_hv_pmos w=2u l=0.45u
+xsen_p sn anode vdd vdd sg13_hv_pmos w=2u l=0.45u  ; fast enough to set the arm latch in a 0.25 ns dip
 
 * quench pull-up
-xq anode qn vdd vdd sg13_hv_pmos w=3u l=0.45u
+xq anode qn vdd vdd sg13_hv_pmos w=3u l=0.45u  ; only lifts the self-quenched anode from 2.45 V
 
 * hold latch, set in one gate by a trip while armed, cleared by the timer
-xh_pa hold_m sn vdd vdd sg13_hv_pmos w=3u l=0.45u
+xh_pa hold_m sn vdd vdd sg13_hv_pmos w=3u l=0.45u  ; wide series pair, the quench waits on it
 xh_pb hold dn hold_m vdd sg13_hv_pmos w=3u l=0.45u
 xh_pc hold hb vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xh_na hold_n sn vss vss sg13_hv_nmos w=1.5u l=0.45u
@@ -56,39 +56,41 @@ xa_p2 arm dn arm_m vdd sg13_hv_pmos w=3u l=0.45u
 
 * reset timeout, slow to rise after the hold ends and quick to fall
 xto_n to_c held vss vss sg13_hv_nmos w=0.5u l=0.45u
-xto_p to_c held vdd vdd sg13_hv_pmos w=0.3u l=6u
+xto_p to_c held vdd vdd sg13_hv_pmos w=0.3u l=6u  ; starved, about 1.5 ns
 xto1_n to_b to_c vss vss sg13_hv_nmos w=0.5u l=0.45u
 xto1_p to_b to_c vdd vdd sg13_hv_pmos w=1u l=0.45u
 xto2_n timeout to_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xto2_p timeout to_b vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * hold-off current turned around
-xtd hbias hbias vss vss sg13_hv_nmos w=1u l=4u
+xtd hbias hbias vss vss sg13_hv_nmos w=1u l=4u  ; about 1 V at 2 uA, long for matching
 xtm tp hbias vss vss sg13_hv_nmos w=1u l=4u
 xtp tp tp vdd vdd sg13_hv_pmos w=2u l=4u
-xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u
+xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u  ; 1:1, stays saturated up to the trip
 
 * timer capacitor, PMOS in strong inversion under its well at vdd
+* Its capacitance is flat over the 0 to 0.9 V ramp. Its area sets K near
+* 790 ns so that codes 0 and 31 clear 60 ns and 25 ns at every corner.
 xtc vdd tcap vdd vdd sg13_hv_pmos w=4.75u l=4u
 
 * discharge while armed
-xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u
+xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u  ; empties the capacitor within the armed interval
 
-* threshold inverter, current-source load from the timer mirror
-xth_n thr tcap vss vss sg13_hv_nmos w=8u l=1u
-xth_p thr vss vdd vdd sg13_hv_pmos w=0.3u l=6u
-xth_r thr dn vdd vdd sg13_hv_pmos w=1u l=0.45u
-xth_f thr expire thr_f vss sg13_hv_nmos w=0.5u l=0.45u
-xth_g thr_f dn vss vss sg13_hv_nmos w=0.5u l=0.45u
-xex_n expire thr vss vss sg13_hv_nmos w=0.3u l=4u
+* threshold stage, a wide NMOS on a fixed pull-up, then a high-trip inverter
+* There is no regenerative feedback around the stage. With it the simulator
+* stopped at the snap, and the high trip of the inverter gives most of its speed.
+xth_n thr tcap vss vss sg13_hv_nmos w=8u l=1u  ; wide, so the trip overdrive barely depends on the ramp rate
+xth_p thr vss vdd vdd sg13_hv_pmos w=0.3u l=6u  ; a few uA, independent of the code
+xth_r thr dn vdd vdd sg13_hv_pmos w=1u l=0.45u  ; lifts the node at once when armed
+xex_n expire thr vss vss sg13_hv_nmos w=0.3u l=4u  ; weak, trips high
 xex_p expire thr vdd vdd sg13_hv_pmos w=2u l=0.45u
 xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
 xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * output one-shot
-xos_r held os_c vss rppd w=0.5u l=66u
+xos_r held os_c vss rppd w=0.5u l=66u  ; with the MOS capacitor, about 4.5 ns to half supply
 xos_c vss os_c vss vss sg13_hv_nmos w=6.5u l=6.5u
-xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u
+xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u  ; ready again within the 0.3 ns armed interval
 xoi_n os_n os_c vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoi_p os_n os_c vdd vdd sg13_hv_pmos w=1u l=0.45u
 xop_n1 pn held pn_m vss sg13_hv_nmos w=1u l=0.45u
@@ -99,7 +101,7 @@ xop_p2 pn os_n vdd vdd sg13_hv_pmos w=1u l=0.45u
 * output inverter, column gate and statistics pull-downs
 xout_n out pn vss vss sg13_hv_nmos w=1u l=0.45u
 xout_p out pn vdd vdd sg13_hv_pmos w=2u l=0.45u
-xtg_n out sel col vss sg13_hv_nmos w=1u l=0.45u
+xtg_n out sel col vss sg13_hv_nmos w=1u l=0.45u  ; small, the seven idle gates load the bus
 xtg_p out sel_n col vdd sg13_hv_pmos w=1u l=0.45u
 xrow rowline out vss vss sg13_hv_nmos w=1u l=0.45u
 xcol colline out vss vss sg13_hv_nmos w=1u l=0.45u

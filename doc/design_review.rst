@@ -34,12 +34,12 @@ it, with the status of that test in the current build.
        and gate oxide, and the code range misses 60 ns at ss and 25 ns at
        ff_cold.
      - high
-     - The DAC current is turned around and charges a grounded MOS capacitor
-       upward from 0 V to a ground-referenced, long-channel threshold stage.
-       The base is 13 units, which the plan allows.
+     - The DAC current is turned around and charges the timer capacitor
+       upward from 0 V to a ground-referenced threshold stage with a fixed
+       pull-up. The base is 13 units, which the plan allows.
      - ``deadtime`` bench, rows range_long and range_short. Met on the
-       schematic at all four corners, with about 3% margin at ff_cold (code
-       0) and ss_cold (code 31). The crossing runs outside CI are not made
+       schematic at all four corners, with 6% margin at ss_hot (code 0) and
+       4% at ss_cold (code 31). The crossing runs outside CI are not made
        yet.
    * - DR3
      - A 2.8 mA limiter balances the avalanche 50 to 80 mV above the sense
@@ -124,3 +124,40 @@ it, with the status of that test in the current build.
        the 32 pulses sent and the avalanches recorded, and sums absolute
        differences everywhere.
      - ``trim`` bench, and the bench script's own tests.
+
+Changes to the plan
+-------------------
+
+The first cut departs from the plan in the points below. They have not yet
+had a review by reviewers outside the design, which the pending list keeps
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - The limiter is a 1.4 kohm rppd resistor in series with the switch, not
+       an NMOS with a bias gate.
+     - A gate bias that holds across corners needs a reference that the
+       pixel does not have, and a 1.4 mA mirror from a microamp bias needs a
+       ratio above 1000. The resistor sets the avalanche balance near 2.1 V
+       with only its own 10% corner spread.
+   * - The timer capacitor is a PMOS in strong inversion under its well at
+       vdd, not a grounded MOS capacitor.
+     - Its capacitance is flat over the 0 to 0.9 V ramp, the code range
+       keeps 4 to 6% margin at every corner, and a PMOS in accumulation with
+       its well at ground stopped the simulator. The ramp and the trip stay
+       referred to ground, so DC supply does not enter the dead time, but
+       supply ripple couples into the timer node.
+   * - The DAC's mirror units are one device per bit group, each with one
+       degeneration resistor of the group's width.
+     - The kit scales mismatch with device area, so a group draws the spread
+       of its units' sum, and the DAC drops from 113 to 36 devices.
+   * - The one-shot starts when the hold latch is set, not on the bare sense
+       trip, and a reset timeout of about 1.5 ns ends a reset whose anode
+       stays above the trip.
+     - A photon during the reset (case C1) never gives a sense edge. The
+       timeout quenches it, and the one-shot then still gives one event for
+       it.

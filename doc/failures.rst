@@ -17,9 +17,9 @@ Saturating period longer than the dead time
    0.25 ns, too short for the weak pull-up of the NMOS-heavy sense inverter to
    set the arm latch. The pixel then waited for the reset timeout, and each
    saturating cycle was 1 to 2.5 ns longer than an isolated dead time. The
-   arm latch's set path was widened, and later the sense PMOS was doubled,
-   which also raised the trip towards 1.3 V, still well below the 2.1 V
-   balance.
+   arm latch's set path was widened, and later the sense PMOS was doubled.
+   The static trip is now 1.12 to 1.18 V over the corners, 0.83 V or more
+   below the balance.
 
 Timer mirror disturbed by the threshold load
    A current-source load mirrored from the timer, as wide as the timer's own
@@ -71,8 +71,19 @@ Narrow repeated laser pulses missed
 
 Timestep too small
    Runs stopped at random places with "timestep too small". Three causes were
-   found: the sparse solver on the stiff supply node (fixed with KLU), a
-   kink in the SPAD model's current at zero excess bias (now a smooth
-   softplus), and looser tolerances. The benches run with gear integration,
-   reltol 1e-4 and KLU. Tolerances of 3e-4 and looser, and a trtol of 7 with
-   the XSPICE parts, still fail at some corner.
+   found: the sparse solver on the supply node (fixed with KLU), a kink in
+   the SPAD model's current at zero excess bias (now a smooth softplus), and
+   a PMOS accumulation capacitor with its well at ground as the timer
+   capacitor (now a PMOS in inversion under its well at vdd). The benches
+   run with gear integration, reltol 1e-4 and KLU. Tolerances of 3e-4 and
+   looser, and a trtol of 7 with the XSPICE parts, still fail at some
+   corner.
+
+Trim bench far over its CPU budget
+   One whole trim run (search, isolated photons, laser train, 38.5 us) took
+   31.5 CPU-minutes at tt, against the 5 minutes that the plan allows it.
+   About 600 time points a saturating cycle are spread over some 25 logic
+   nodes that switch in turn, and every point evaluates about 180 devices.
+   Grouping the DAC's units per bit cut the DAC from 113 to 36 devices and
+   the quench bench by 30%. Looser tolerances stop with "timestep too
+   small". This stays open (see the pending list).
