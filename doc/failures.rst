@@ -31,16 +31,24 @@ Timer mirror disturbed by the threshold load
 Dead time not in proportion to 1/(13 + code)
    With a slow threshold stage and a code-dependent trip, the dead time had
    a fixed part of 8 ns, and code 0 gave 53.5 ns against the 60 ns of
-   range_long. The threshold stage now has a wide NMOS, a fixed pull-up, a
-   high-trip second stage and regenerative feedback, and the reset path was
-   widened. The fixed part is about 5 ns. The base was cut from 14 to 13
+   range_long. The threshold stage now has a wide NMOS, a fixed pull-up and
+   a high-trip second stage, and the reset path was widened. The fixed part is about 5 ns. The base was cut from 14 to 13
    units, so code 0 gives 62 to 70 ns and code 31 gives 21 to 24 ns over the
    corners.
 
 Threshold stage latched at ss_hot
-   The regenerative feedback NMOS held the threshold node at 1.8 V against
-   its reset PMOS at ss_hot, and the pixel never re-armed. The feedback is
-   now in series with an NMOS that the arm latch turns off.
+   A regenerative feedback NMOS, added to sharpen the threshold stage, held
+   the threshold node at 1.8 V against its reset PMOS at ss_hot, and the
+   pixel never re-armed. The feedback was put in series with an NMOS that the
+   arm latch turns off.
+
+Threshold feedback stopped the simulator
+   Over the 38 us of the trim bench the regenerative snap of that feedback
+   stopped ngspice with "timestep too small" at ff_cold after 3.4 us. Three
+   of eight mismatch samples at tt stopped as well, which was not traced
+   further. Without the feedback the ff_cold deck ran past that point,
+   and the code range kept its margins (code 0 at 63.8 ns or more, code 31
+   at 24.0 ns or less), so the feedback was removed.
 
 Quench held off after a reset timeout
    When the timeout ended a stuck reset, the quench waited until the timer
