@@ -41,7 +41,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
 .tran 1n {t_end}
-.save v(anode) v(cathode) v(light) v(record) v(xspad.aval) v(xspad.build) v(xpix.sn)
+.save v(anode) v(cathode) v(light) v(record) v(xspad.aval) v(xspad.build) v(xpix.sn) v(xpix.qn) v(xpix.sw) v(vdd)
 
 .control
 run
@@ -68,6 +68,13 @@ while k <= total
 end
 
 meas tran peak max current_ma from=100n
+
+* time with both the quench PMOS and the switch on, each gate 0.4 V past its
+* source, below the threshold of either HV device at any corner
+let quench_on = (v(vdd) - v(xpix.qn)) gt 0.4
+let switch_on = v(xpix.sw) gt 0.4
+let both_on = quench_on * switch_on
+meas tran overlap integ both_on from=100n to=$&t_end
 meas tran count_light find v(record) at=$&t_stop
 meas tran count_dark find v(record) at=$&t_light
 
@@ -78,6 +85,8 @@ if count_dark = 1 & saturated >= 10 & cycles >= 11
   let peak_ma = peak
   echo "quench_ns = $&quench_ns"
   echo "peak_ma = $&peak_ma"
+  let overlap_ps = overlap * 1e12
+  echo "overlap_ps = $&overlap_ps"
 end
 echo "cycles = $&cycles"
 echo "saturated_cycles = $&saturated"

@@ -30,9 +30,9 @@ xh2_p held hb vdd vdd sg13_hv_pmos w=2u l=0.45u
 * The quench follows the hold itself, not hb, so that a hold set by the reset
 * timeout quenches at once while the timer capacitor is still being emptied.
 xw_n1 sw hold vss vss sg13_hv_nmos w=2u l=0.45u
-xw_n2 sw qon vss vss sg13_hv_nmos w=0.5u l=0.45u
+xw_n2 sw qoff vss vss sg13_hv_nmos w=0.5u l=0.45u
 xw_p1 sw_m hold vdd vdd sg13_hv_pmos w=4u l=0.45u
-xw_p2 sw qon sw_m vdd sg13_hv_pmos w=4u l=0.45u
+xw_p2 sw qoff sw_m vdd sg13_hv_pmos w=4u l=0.45u
 xhn_n hold_b hold vss vss sg13_hv_nmos w=1u l=0.45u
 xhn_p hold_b hold vdd vdd sg13_hv_pmos w=2u l=0.45u
 xqo_n1 qon hold_b vss vss sg13_hv_nmos w=1.5u l=0.45u
@@ -41,6 +41,12 @@ xqo_p1 qon_m hold_b vdd vdd sg13_hv_pmos w=2u l=0.45u
 xqo_p2 qon sw qon_m vdd sg13_hv_pmos w=2u l=0.45u
 xqn_n qn qon vss vss sg13_hv_nmos w=2u l=0.45u
 xqn_p qn qon vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* interlock read back from the quench gate
+* The switch may close only once qn is high enough to hold the quench PMOS off,
+* so this inverter trips high: a weak NMOS against a strong PMOS.
+xqf_n qoff qn vss vss sg13_hv_nmos w=0.3u l=0.9u
+xqf_p qoff qn vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * arm latch, set once the anode is below the trip or by the reset timeout
 xd_n1 dn sn vss vss sg13_hv_nmos w=1.5u l=0.45u
