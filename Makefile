@@ -1,7 +1,8 @@
 CONFIG := signoff/gannet_quench.toml
 BENCHES := quench deadtime column supply trim
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl typical test test-logic test-cosim test-scripts check signoff pending clean
+.PHONY: all rtl layout picture typical test test-logic test-cosim test-scripts check signoff pending clean
 
 all: typical
 
@@ -15,6 +16,15 @@ build/rtl/trim_search.vvp: rtl/trim_search.sv
 build/rtl/trim_search_tb.vvp: rtl/trim_search.sv tests/trim_search_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Pixel layout from its script, redrawn every time (GDS is never committed)
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/pixel.py
+
+# Picture of the layout for the documents
+picture: layout
+	$(KLAYOUT) -r doc/plot_layout.py
 
 # Whole circuit at the typical corner, one bench after another
 typical: rtl
@@ -33,7 +43,7 @@ test-scripts:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Every configuration in signoff/, then the list of what is still open
-signoff: rtl
+signoff: rtl layout
 	status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

@@ -94,7 +94,8 @@ xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
 xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * output one-shot
-xos_r held os_c vss rppd w=0.5u l=66u  ; with the MOS capacitor, about 4.5 ns to half supply
+xos_r held os_c vss rppd w=0.5u l=21.51u b=2  ; with the MOS capacitor, about 4.5 ns to half supply
+* Folded in three stripes, so that the body with its two bends is 66 um long.
 xos_c vss os_c vss vss sg13_hv_nmos w=6.5u l=6.5u
 xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u  ; ready again within the 0.3 ns armed interval
 xoi_n os_n os_c vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -112,13 +113,4 @@ xtg_p out sel_n col vdd sg13_hv_pmos w=1u l=0.45u
 xrow rowline out vss vss sg13_hv_nmos w=1u l=0.45u
 xcol colline out vss vss sg13_hv_nmos w=1u l=0.45u
 
-* estimated wire loads, removed once the pixel is drawn
-cw_anode anode vss 10f
-cw_sn sn vss 1f
-cw_hold hold vss 1f
-cw_sw sw vss 1f
-cw_qn qn vss 1f
-cw_tcap tcap vss 2f
-cw_thr thr vss 1f
-cw_out out vss 3f
 .ends pixel

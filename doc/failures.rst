@@ -95,3 +95,49 @@ Trim bench far over its CPU budget
    Grouping the DAC's units per bit cut the DAC from 113 to 36 devices and
    the quench bench by 30%. Looser tolerances stop with "timestep too
    small". This stays open (see the pending list).
+
+Drawn pixel: PMOS implant over the well tap
+   The first DRC run of the drawn pixel (``signoff run signoff/pixel.toml
+   --only drc``) gave 242 errors of Cnt.g1. The HV PMOS PCell draws its p+
+   implant 0.4 um past the active along the channel width, and with 0.3 um
+   between the PMOS rows and the vdd rail it covered the contacts of the n+
+   tap under the rail. The PMOS rows now keep 0.5 um from the rail, and both
+   taps are 0.78 um wide in 1 um rails.
+
+Drawn pixel: NMOS gates near the substrate tap
+   The same run gave 46 errors of pSD.j1, which keeps p+ implant 0.4 um from
+   a thick-oxide NMOS gate. The NMOS rows now keep 0.4 um from the vss rail.
+
+Drawn pixel: gate bars over the active
+   The poly bar that joins the fingers of a multi-finger device started at
+   the edge of the active, 0.07 um from the source and drain contacts (13
+   errors each of Gat.d and Cnt.f). The bar now starts where the PCell's gate
+   ends, 0.18 um past the active.
+
+Drawn pixel: buried layer at the tap ends
+   The well tap PCell draws an n-buried layer 0.24 um around its active. Its
+   ends stuck out of the buried layer that the DRC deck generates 1 um inside
+   the well, which left a notch (NBL.b). The taps now end 1.25 um from the
+   cell ends.
+
+Drawn pixel: small shapes
+   Pads on the 0.3 um wide devices were under the Metal1 area (M1.d), two
+   stubs of one net 0.23 um apart left a notch in Metal2 (M2.b, V2.b), a
+   single-pin trunk was drawn across its track instead of along it, and the
+   limiter resistor's implant came within 0.3 um of the substrate tap (pSD.b,
+   EXTB.c, Sal.d). Pads are now 0.43 um long, stubs of one net closer than a
+   wire pitch are merged, trunks always run along x, and resistors are
+   centred in their row.
+
+Drawn pixel: supply rails in pieces
+   The first extraction (``signoff extract signoff/pixel.toml pixel``) found
+   the well under the second vdd rail as a net of its own, named after the
+   tap's label, with 16 PMOS bodies on it. The rails of each supply are now
+   joined by a Metal4 strap near each cell end.
+
+Drawn pixel: shapes past the cell ends
+   The area figure read 1173.5 um2 for a 32.0 x 36.4 um frame, because the
+   wells drawn by the PMOS PCells reached 0.22 um past the cell ends, and
+   later 1166.3 um2 because the strap pads did. Devices now start 0.65 um
+   from the ends, and the strap pads run along the rails. The figure is
+   1164.8 um2.

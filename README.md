@@ -64,6 +64,38 @@ The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5
 
 `trim.miscounts` adds, for every search window, the absolute difference between the logic's count and the avalanches that the SPAD model recorded in the same window (shifted by the measured path delay), and for the 32-pulse laser train both the difference between the pulses sent and the avalanches recorded and the difference between the logic's count and the avalanches.
 
+## Pixel layout
+
+The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 36.4 um along the row (1164.8 um2), so that eight pixels abut into a column and their column tracks join.
+
+![Pixel layout](doc/pixel_layout.png)
+
+The picture is drawn from the GDS by `doc/plot_layout.py` (`make picture`), with the column running up the page. Along the right side lies the one-shot resistor, folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage, the hold and arm latches with the reset timeout, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends, and the timer capacitor stands between the PMOS source and the threshold stage.
+
+| Port | Layer | Runs |
+|---|---|---|
+| vdd, vss | Metal1 rails, strapped on Metal4 near the cell ends | along the column, end to end |
+| col, colline | Metal3 | along the column, end to end |
+| sel, sel_n, rowline | Metal4 | along the row, side to side |
+| anode, hbias | Metal3 | inside the cell |
+
+The inner nets that the benches probe (sn, hold, qn, sw, tcap) are labelled on Metal3 too, so that they keep their names in an extracted netlist that does not match.
+
+Each device is placed by its instance name from the table of sizes (`DEVICES`) and the floor plan (`PAIRS`), and each net's pins, Metal3 tracks and Metal4 riser are given in one entry of `NETS`. After a change to `cells/pixel.sp`, edit those tables, then run `make layout` and `signoff extract signoff/pixel.toml pixel`, which matches the layout in seconds. The script stops, and names the nets, when two wires of different nets come closer than their spacing.
+
+`signoff run signoff/pixel.toml` checks the pixel alone on the extracted layout at tt, ss_hot and ff_cold. It holds the quench time of an isolated photon on a fixed hold-off current of 2.3 uA (`benches/pixel_quench.sp`) to the 1.5 ns of the specification, and plants a layout fault that LVS must catch.
+
+| Figure (extracted, `signoff run signoff/pixel.toml`) | Value |
+|---|---|
+| DRC | no violation |
+| LVS | 75 devices and 9 ports match |
+| Area | 1164.8 um2 |
+| Wiring capacitance | 140.6 fF |
+| Quench time, pixel alone | 0.54 to 0.92 ns (worst at ss_hot) |
+| Planted fault (hold riser left out) | caught by LVS |
+
+The schematic carries no estimated wire loads, since the extraction gives the real ones. The one-shot resistor is drawn as three stripes of 21.51 um with two bends (`b=2`), which the kit's model counts as the same 66 um of body.
+
 ## Design notes
 
 `doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
