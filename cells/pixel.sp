@@ -94,8 +94,8 @@ xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
 xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * output one-shot
+* The resistor is folded in three stripes, whose two bends bring its body to 66 um.
 xos_r held os_c vss rppd w=0.5u l=21.51u b=2  ; with the MOS capacitor, about 4.5 ns to half supply
-* Folded in three stripes, so that the body with its two bends is 66 um long.
 xos_c vss os_c vss vss sg13_hv_nmos w=6.5u l=6.5u
 xos_d os_c hb vss vss sg13_hv_nmos w=1u l=0.45u  ; ready again within the 0.3 ns armed interval
 xoi_n os_n os_c vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -112,5 +112,4 @@ xtg_n out sel col vss sg13_hv_nmos w=1u l=0.45u  ; small, the seven idle gates l
 xtg_p out sel_n col vdd sg13_hv_pmos w=1u l=0.45u
 xrow rowline out vss vss sg13_hv_nmos w=1u l=0.45u
 xcol colline out vss vss sg13_hv_nmos w=1u l=0.45u
-
 .ends pixel

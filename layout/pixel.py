@@ -318,13 +318,13 @@ class Device:
         return w if kind == "rppd" else w / ng
 
     def draw_mos(self, drawing, x, base, flipped):
-        # local frame: active from y = 0 at the rail to the finger width
+        # place the PCell with its active from the rail side
         self.width = snap(self.w / self.ng)
         params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng}
         self.trans = pya.DCplxTrans(1, 0, flipped, x, base)
         cell = drawing.pcell(self.kind, params, self.trans)
 
-        # stripes and gates from the PCell
+        # read stripes and gates from the PCell
         first, second = ("d", "s") if self.name in SWAPPED else ("s", "d")
         stripes = sorted(drawing.cell_boxes(cell, "m1"), key=lambda shape: shape.left)
         self.stripes = [(first if i % 2 == 0 else second, stripe.center().x)
@@ -332,7 +332,7 @@ class Device:
         self.gates = [gate.center().x for gate in sorted(drawing.cell_boxes(cell, "poly"),
                                                           key=lambda shape: shape.left)]
 
-        # pins at the gap side of the stripes and on the gate contact
+        # put pins at the gap end of the stripes and on the gate contact
         local = {}
         for terminal, stripe_x in self.stripes:
             local.setdefault(terminal, []).append((stripe_x, self.width - 0.145))
@@ -361,7 +361,7 @@ class Device:
         bottom = width + 0.18 if self.ng > 1 else width
         self.local_box(drawing, "poly", left, bottom, right, width + 0.49)
 
-        # contact and pad
+        # draw the contact and its pad
         x, y = self.head_x, width + 0.34
         self.local_box(drawing, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         self.local_box(drawing, "m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155, net)
@@ -374,7 +374,7 @@ class Device:
                 # run into the rail
                 self.local_box(drawing, "m1", x - 0.08, -self.clear - 0.1, x + 0.08, 0, net)
             else:
-                # via pad, long enough for the Metal1 area on a narrow device
+                # pad the via, long enough for the Metal1 area of a narrow device
                 self.local_box(drawing, "m1", x - 0.105, self.width - 0.43, x + 0.105, self.width, net)
 
     def draw_resistor(self, drawing, x, base):
@@ -389,7 +389,7 @@ class Device:
         self.trans = pya.DCplxTrans(1, angle, False, x - left, base - low)
         drawing.top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
 
-        # terminal 1 is the head before the body
+        # take terminal 1 at the head before the body
         self.bbox = self.trans * cell.dbbox()
         self.heads = {"1": self.trans * heads[0], "2": self.trans * heads[-1]}
         self.pins = {terminal: [(head.center().x, head.center().y)]
@@ -434,8 +434,8 @@ class Pixel:
         centre = bottom + RAIL[net] / 2
         drawing.box("m1", 0, bottom, CELL_X, bottom + RAIL[net], net)
 
-        # tap under the rail, ending inside the n-buried layer that the deck
-        # generates under the well
+        # end the tap inside the n-buried layer that the deck generates
+        # under the well
         params = {"w": "%gu" % (CELL_X - 2 * TAP_INSET), "l": "%gu" % TAP}
         tap = drawing.layout.create_cell("ptap1" if net == "vss" else "ntap1", "SG13_dev", params)
         drawing.top.insert(pya.DCellInstArray(tap.cell_index(),
@@ -455,7 +455,7 @@ class Pixel:
         return top
 
     def place_pair(self, name, direction, slots, rail_top):
-        # rows and the gap
+        # stack the rows and the gap
         low_rail, high_rail = ("vss", "vdd") if direction == "up" else ("vdd", "vss")
         n_height = self.row_height([n for n, p in slots])
         p_height = self.row_height([p for n, p in slots])
@@ -464,7 +464,7 @@ class Pixel:
         high_base = low_base + low + GAP + high
         self.regions[name] = low_base + low + GAP / 2
 
-        # devices slot by slot
+        # place the devices slot by slot
         x = EDGE
         for n, p in slots:
             for entry, is_low in ((n, direction == "up"), (p, direction != "up")):
@@ -500,7 +500,7 @@ class Pixel:
             top = self.rail("vdd" if direction == "up" else "vss", top)
         self.height = top + MARGIN
 
-        # wells across the rows on both sides of each vdd rail
+        # draw the wells across the rows beside each vdd rail
         drawing = self.drawing
         for (low, _), (_, high) in zip(wells[0::2], wells[1::2]):
             drawing.box("nwell", 0, low, CELL_X, high)
@@ -562,7 +562,7 @@ class Pixel:
                 for x, y in self.devices[name].pins[terminal]:
                     pins.append((self.region_of(name), terminal, x, y))
 
-            # gates tied to a supply go straight to its rail
+            # take gates tied to a supply straight to its rail
             if net in RAIL:
                 for region, terminal, x, y in pins:
                     if terminal == "g":
@@ -577,7 +577,7 @@ class Pixel:
                 name, terminal = riser.split(".")
                 riser = self.devices[name].pins[terminal][0][0]
 
-            # stubs and a trunk in each region
+            # draw stubs and a trunk in each region
             tracks = spec.get("at", {})
             trunks = []
             for region in sorted({pin[0] for pin in pins} | set(tracks)):
@@ -595,7 +595,7 @@ class Pixel:
                 trunks.append(y)
                 self.label_at.setdefault(net, ("m3", (min(xs) + max(xs)) / 2, y))
 
-            # riser or port line
+            # draw the riser or the port line
             if spec.get("line") is not None:
                 drawing.box("m4", riser - WIRE / 2, 0, riser + WIRE / 2, self.height, net)
                 self.label_at[net] = ("m4", riser, self.height / 2)
@@ -607,7 +607,7 @@ class Pixel:
 
     @staticmethod
     def clusters(points):
-        # pins of one net closer than a wire pitch share their Metal2
+        # merge the Metal2 of pins closer than a wire pitch
         groups = []
         for x, y in points:
             if groups and x - groups[-1][-1][0] < WIRE + WIRE_SPACE:
@@ -650,7 +650,7 @@ class Pixel:
                 sys.exit("net %s has no wire to label" % net)
 
     def crowded(self):
-        # wires of different nets closer than their spacing
+        # find wires of different nets closer than their spacing
         space = {"m1": M1_SPACE, "m2": WIRE_SPACE, "m3": WIRE_SPACE, "m4": WIRE_SPACE}
         faults = []
         by_layer = {}
