@@ -481,8 +481,10 @@ class Pixel:
                     self.devices[device] = Device(self.drawing, device, at, base, flipped, clear)
                     at += Device.extent(device) + SLOT_SPACE
             x += max(self.group_extent(n), self.group_extent(p)) + SLOT_SPACE
-        if x - SLOT_SPACE > CELL_X - EDGE:
-            sys.exit("pair %s is %.2f um long" % (name, x - SLOT_SPACE + EDGE))
+        length = x - SLOT_SPACE + EDGE
+        print("pair %s: %.2f um of %.2f along the column" % (name, length, CELL_X))
+        if length > CELL_X:
+            sys.exit("pair %s does not fit the column pitch" % name)
 
         if direction == "down":
             well = (low_base - WELL_OVER, low_base + low + WELL_OVER)
