@@ -1,7 +1,7 @@
 CONFIG := signoff/gannet_quench.toml
-BENCHES := quench deadtime column supply trim
+BENCHES := quench deadtime supply_step column supply trim
 
-.PHONY: all rtl typical test test-logic test-cosim test-scripts check signoff pending clean
+.PHONY: all rtl typical test test-logic test-cosim test-scripts check signoff pending crossings clean
 
 all: typical
 
@@ -40,6 +40,18 @@ signoff: rtl
 	done; \
 	echo "Still open (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Block benches at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_bcs_hot,ff_wcs_cold
+
+crossings:
+	@echo "crossings: deadtime, quench, shifters and dac_sweep at $(CROSSING_CORNERS)"
+	signoff sim $(CROSSINGS) deadtime quench shifters dac_sweep --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/signoff/crossings.blocks
+	@echo "crossings: SPAD bias before the 3.3 V rail at the four corners"
+	signoff sim $(CROSSINGS) bias_first --corner tt,ss_hot,ss_cold,ff_cold -j 2 \
+	  --out build/signoff/crossings.bias_first
 
 pending:
 	@echo "Still open (signoff/pending):"

@@ -74,21 +74,26 @@ xtm tp hbias vss vss sg13_hv_nmos w=1u l=4u
 xtp tp tp vdd vdd sg13_hv_pmos w=2u l=4u
 xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u  ; 1:1, stays saturated up to the trip
 
-* timer capacitor, PMOS in strong inversion under its well at vdd
-* Its capacitance is flat over the 0 to 0.9 V ramp. Its area sets K near
-* 790 ns so that codes 0 and 31 clear 60 ns and 25 ns at every corner.
-xtc vdd tcap vdd vdd sg13_hv_pmos w=4.75u l=4u
+* timer capacitor, NMOS to vss
+* Its channel and body sit on vss, the rail that the trip is referred to, so a
+* supply step in mid-ramp barely reaches tcap. Below its threshold it is in
+* depletion, and the trip lies a fixed overdrive above that same threshold, so
+* the charge to the trip holds over temperature and process.
+xtc vss tcap vss vss sg13_hv_nmos w=6.8u l=4u
 
 * discharge while armed
 xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u  ; empties the capacitor within the armed interval
 
-* threshold stage, a wide NMOS on a fixed pull-up, then a high-trip inverter
+* threshold stage, an NMOS on a fixed pull-up, then a high-trip inverter
 * There is no regenerative feedback around the stage. With it the simulator
 * stopped at the snap, and the high trip of the inverter gives most of its speed.
-xth_n thr tcap vss vss sg13_hv_nmos w=8u l=1u  ; wide, so the trip overdrive barely depends on the ramp rate
-xth_p thr vss vdd vdd sg13_hv_pmos w=0.3u l=6u  ; a few uA, independent of the code
+* The pull-up works in triode, so the trip current follows the hole mobility
+* and the NMOS overdrive at the trip holds from -20 C to 85 C.
+* The NMOS is 0.7 um long so that its threshold follows the capacitor's over process.
+xth_n thr tcap vss vss sg13_hv_nmos w=0.7u l=0.7u
+xth_p thr vss vdd vdd sg13_hv_pmos w=0.3u l=2u  ; 8 to 19 uA at the trip, independent of the code
 xth_r thr dn vdd vdd sg13_hv_pmos w=1u l=0.45u  ; lifts the node at once when armed
-xex_n expire thr vss vss sg13_hv_nmos w=0.3u l=4u  ; weak, trips high
+xex_n expire vdd vss vss sg13_hv_nmos w=0.3u l=4u  ; weak, trips high, gated from vdd to unload thr
 xex_p expire thr vdd vdd sg13_hv_pmos w=2u l=0.45u
 xrd_n ready expire vss vss sg13_hv_nmos w=1.5u l=0.45u
 xrd_p ready expire vdd vdd sg13_hv_pmos w=1u l=0.45u

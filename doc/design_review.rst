@@ -36,11 +36,13 @@ it, with the status of that test in the current build.
      - high
      - The DAC current is turned around and charges the timer capacitor
        upward from 0 V to a ground-referenced threshold stage with a fixed
-       pull-up. The base is 13 units, which the plan allows.
+       pull-up. The capacitor is an NMOS on vss, and the trip lies a fixed
+       overdrive above the threshold that it shares with the threshold NMOS.
+       The base is 13 units, which the plan allows.
      - ``deadtime`` bench, rows range_long and range_short. Met on the
-       schematic at all four corners, with 6% margin at ss_hot (code 0) and
-       4% at ss_cold (code 31). The crossing runs outside CI are not made
-       yet.
+       schematic at all four corners, with code 0 at 64.0 ns or more and
+       code 31 at 23.2 ns or less. Met at the four crossings recorded in
+       Crossings.
    * - DR3
      - A 2.8 mA limiter balances the avalanche 50 to 80 mV above the sense
        trip at ff_cold, so the trip is slow and mismatch-sensitive.
@@ -77,14 +79,17 @@ it, with the status of that test in the current build.
      - medium
      - Power-up order is 3.3 V, 1.2 V, then the SPAD bias, removed first.
        Every whole-circuit bench ramps the supplies in that order.
-     - One recorded run with the bias first, outside CI. Not made yet.
+     - ``bias_first`` bench, run outside CI at the four corners and
+       recorded in Crossings. About 1.1 mA flows into the unpowered rail,
+       and the pixel recovers once the rail is up.
    * - DR7
      - The level_up worst case is ss, -20 C, VDD 3.6 V with VDDL 1.08 V, a
        crossing rather than a corner.
      - medium
      - level_up is sized for that crossing (4 um pull-downs).
-     - The ``shifters`` block deck at that crossing: switches in 0.48 ns.
-       The recorded deadtime run at the crossing is not made yet.
+     - The ``deadtime`` bench and the ``shifters`` deck at that crossing,
+       recorded in Crossings. level_up rises in 0.48 ns, and both range rows
+       are met.
    * - DR8
      - The supply bench can run at 10 Mcounts/s if the code is low, and the
        statistics lines and a standard threshold inverter add current that
@@ -144,13 +149,6 @@ open.
        pixel does not have, and a 1.4 mA mirror from a microamp bias needs a
        ratio above 1000. The resistor sets the avalanche balance near 2.1 V
        with only its own 10% corner spread.
-   * - The timer capacitor is a PMOS in strong inversion under its well at
-       vdd, not a grounded MOS capacitor.
-     - Its capacitance is flat over the 0 to 0.9 V ramp, the code range
-       keeps 4 to 6% margin at every corner, and a PMOS in accumulation with
-       its well at ground stopped the simulator. The ramp and the trip stay
-       referred to ground, so DC supply does not enter the dead time, but
-       supply ripple couples into the timer node.
    * - The DAC's mirror units are one device per bit group, each with one
        degeneration resistor of the group's width.
      - The kit scales mismatch with device area, so a group draws the spread

@@ -82,8 +82,8 @@ Timestep too small
    found: the sparse solver on the supply node (fixed with KLU), a kink in
    the SPAD model's current at zero excess bias (now a smooth softplus), and
    a PMOS accumulation capacitor with its well at ground as the timer
-   capacitor (now a PMOS in inversion under its well at vdd). The benches
-   run with gear integration, reltol 1e-4 and KLU. Tolerances of 3e-4 and
+   capacitor (now an NMOS capacitor on vss). The benches run with gear
+   integration, reltol 1e-4 and KLU. Tolerances of 3e-4 and
    looser, and a trtol of 7 with the XSPICE parts, still fail at some
    corner.
 
@@ -95,3 +95,51 @@ Trim bench far over its CPU budget
    Grouping the DAC's units per bit cut the DAC from 113 to 36 devices and
    the quench bench by 30%. Looser tolerances stop with "timestep too
    small". This stays open (see the pending list).
+
+Supply steps coupled through the timer capacitor
+   The PMOS timer capacitor had its channel and well on vdd, while the trip
+   is referred to vss. On the supply_step bench at tt, a 100 mV step with a
+   1 ns edge, 20 ns into the ramp at code 10, moved the dead time from
+   39.8 ns to 35.8 ns for a rise and to 44.5 ns for a drop (11.8%, 46.8 ps
+   per mV). The capacitor is now an NMOS with its channel and body on vss.
+   In the first attempt (9 um by 4 um) the shift fell to 1.0% at tt and at
+   ss_cold. The threshold stages tried for the code range below gave 1.2%
+   and 1.1% at tt, and the final one gives 0.82% at tt (3.3 ps/mV) and 0.61%
+   at ss_cold (2.3 ps/mV).
+
+Code range spread by the trip voltage
+   With the PMOS capacitor, the charge to the trip was its capacitance times
+   the trip voltage, and the wide threshold NMOS (8 um by 1 um) tripped at a
+   low current density, where its gate voltage falls by about 1 mV/K. K ran
+   from 756 ns at ss_hot to 857 ns at ss_cold. The deadtime bench read
+   64.3 ns for code 0 at ss_hot and 24.5 ns for code 31 at ss_cold, against
+   the 63 ns and 23.75 ns that keep 5% inside the specification's range.
+   With an NMOS capacitor the charge to the trip is its depletion charge
+   plus the trip's overdrive above the threshold that the capacitor and the
+   threshold NMOS share, so the threshold drops out.
+
+Slow threshold node at ss_hot
+   The first NMOS capacitor (9 um by 4 um) was paired with a 1 um by 1 um
+   threshold NMOS on the old 0.3 um by 6 um pull-up. K held within 2% over
+   the corners, but the threshold node fell slowly on the few microamps of
+   the pull-up, and code 31 read 24.85 ns at ss_hot. A threshold NMOS of
+   2.8 um by 0.7 um on a 0.6 um by 3 um pull-up, with the expiry inverter's
+   NMOS gated from vdd to take its gate off the threshold node, gave 65.5 to
+   65.8 ns for code 0 and 21.6 to 22.9 ns for code 31 at the four corners.
+   The length of 0.7 um matches the threshold NMOS to the capacitor over
+   process. At 0.5 um and at 2 um the fast corner drew apart from the slow
+   ones by 9% and 13% in K.
+
+Trip current following the supply
+   The triode pull-up's current, and with it the overdrive of the trip,
+   rises with vdd. On the timer alone K moved by 5.9% from 3.0 V to 3.6 V at
+   tt, and on the deadtime bench at the ff, 85 C, 3.0 V crossing code 0 read
+   60.7 ns. Raising the current density at the trip (pull-up 1.2 um by 2 um,
+   capacitor 6.7 um by 4 um) gave 65.1 ns there and at least 7.5% margin at
+   every corner and crossing, but the supply bench rose from 57.2 uA to
+   68.1 uA, because the stage conducts from the capacitor's threshold until
+   the re-arm. The final stage keeps that density at a quarter of the
+   current (threshold NMOS 0.7 um by 0.7 um, pull-up 0.3 um by 2 um,
+   capacitor 6.8 um by 4 um), and the supply bench reads 61.4 uA. The supply
+   dependence stays. Code 0 at tt reads 64.6 ns at 3.0 V and 69.5 ns at
+   3.6 V, against 65.9 ns and 66.7 ns with the PMOS capacitor.
