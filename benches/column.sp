@@ -3,8 +3,8 @@ column: photon-to-output delay at each of eight positions
 .include benches/rails.sp
 .include cells/column.sp
 
-* position k fires at 1 us + 60 ns x k while it alone is selected
-.param t_first = 1u t_step = 60n t_end = 1.5u
+* position k fires at 0.4 us + 60 ns x k while it alone is selected
+.param t_first = 0.4u t_step = 60n t_end = 0.9u
 .csparam t_first = {t_first} t_step = {t_step}
 
 * SPADs and their photons
@@ -59,44 +59,18 @@ rsel7 sel7_src sel7 1k
 bseln7 sel_n7_src 0 v = {vdd} - v(sel7_src)
 rseln7 sel_n7_src sel_n7 1k
 
-* one hold-off DAC per pixel, code 10 tied through 10 kohm
-rb0 b0 0 10k
-rb1 b1 vdd 10k
-rb2 b2 0 10k
-rb3 b3 vdd 10k
-rb4 b4 0 10k
-xdac0 iref0 b0 b1 b2 b3 b4 hbias0 vdd 0 holdoff_dac
-iref0 iref0 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref0 iref0 0 1g
-cref0 iref0 0 50f
-xdac1 iref1 b0 b1 b2 b3 b4 hbias1 vdd 0 holdoff_dac
-iref1 iref1 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref1 iref1 0 1g
-cref1 iref1 0 50f
-xdac2 iref2 b0 b1 b2 b3 b4 hbias2 vdd 0 holdoff_dac
-iref2 iref2 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref2 iref2 0 1g
-cref2 iref2 0 50f
-xdac3 iref3 b0 b1 b2 b3 b4 hbias3 vdd 0 holdoff_dac
-iref3 iref3 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref3 iref3 0 1g
-cref3 iref3 0 50f
-xdac4 iref4 b0 b1 b2 b3 b4 hbias4 vdd 0 holdoff_dac
-iref4 iref4 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref4 iref4 0 1g
-cref4 iref4 0 50f
-xdac5 iref5 b0 b1 b2 b3 b4 hbias5 vdd 0 holdoff_dac
-iref5 iref5 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref5 iref5 0 1g
-cref5 iref5 0 50f
-xdac6 iref6 b0 b1 b2 b3 b4 hbias6 vdd 0 holdoff_dac
-iref6 iref6 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref6 iref6 0 1g
-cref6 iref6 0 50f
-xdac7 iref7 b0 b1 b2 b3 b4 hbias7 vdd 0 holdoff_dac
-iref7 iref7 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
-rref7 iref7 0 1g
-cref7 iref7 0 50f
+* hold-off bias of each pixel, 2.3 uA as the DAC gives at code 10
+* The DAC is not in the photon-to-output path, so ideal sources stand in for the eight
+* DACs here and save a third of the devices. The deadtime, calibrate and trim benches
+* run the pixel on its DAC.
+ihb0 vdd hbias0 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb1 vdd hbias1 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb2 vdd hbias2 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb3 vdd hbias3 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb4 vdd hbias4 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb5 vdd hbias5 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb6 vdd hbias6 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
+ihb7 vdd hbias7 pwl(0 0 {t_vdd} 0 {t_vddl} 2.3u)
 
 * column, its receiver loaded by the logic input
 xcolumn anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7 hbias0 hbias1 hbias2 hbias3 hbias4 hbias5 hbias6 hbias7

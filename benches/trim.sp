@@ -25,9 +25,13 @@ blight light 0 v = max(max(v(sat), v(photon)), v(laser))
 
 xspad cathode anode light record spad
 
-* logic inputs from 1.2 V sources through 1 kohm, 100 ps edges
-vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 19.9n 40n)
-rclk clk_src clk 1k
+* 25 MHz reference clock, digital, first rising edge at 0
+aclk clk_ctl d_clk trim_clock
+vclk_ctl clk_ctl 0 dc 1
+.model trim_clock d_osc cntl_array=[0 2] freq_array=[25e6 25e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
+
+* the other logic inputs from 1.2 V sources through 1 kohm, 100 ps edges
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddl})
 rrst rst_src rst_n 1k
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vddl} {t_start + 200n} {vddl} {t_start + 200.1n} 0)

@@ -1,15 +1,18 @@
 * trim_search co-simulation
 
+* The reference clock comes in as the digital node d_clk from the deck that includes this
+* file. The logic is not on transistors, so an analog clock would only add four solver
+* breakpoints a cycle and load nothing.
+
 * bridge the inputs
 * The bridges use a single mid-rail threshold. With separate in_low and in_high the bridge
 * emits x during every edge, and Icarus takes both 0->x and x->1 as rising edges.
-a_trim_in [clk rst_n start event count_en]
-+ [d_clk d_rst_n d_start d_event d_count_en] trim_in_bridge
+a_trim_in [rst_n start event count_en]
++ [d_rst_n d_start d_event d_count_en] trim_in_bridge
 .model trim_in_bridge adc_bridge in_low={vddl/2} in_high={vddl/2}
 + rise_delay=10p fall_delay=10p
 
 * load the input pins
-c_trim_clk clk 0 5f
 c_trim_rst_n rst_n 0 5f
 c_trim_start start 0 5f
 c_trim_event event 0 5f
@@ -27,13 +30,13 @@ a_trim [d_clk d_rst_n d_start d_event d_count_en]
 .model trim_logic d_cosim simulation="ivlng" sim_args=["build/rtl/trim_search.vvp"]
 + delay=10p
 
-* bridge the outputs
+* bridge the code outputs, which drive the DAC's level shifters
+* The count and done stay digital (d_count0 to 8, d_done): they go to the host, not to
+* the analog blocks. benches/trim_readout.sp bridges them for a deck that reads them as
+* voltages.
 a_trim_out
-+ [d_code0 d_code1 d_code2 d_code3 d_code4 d_done
-+  d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_count7 d_count8]
-+ [code0_drive code1_drive code2_drive code3_drive code4_drive done_drive
-+  count0_drive count1_drive count2_drive count3_drive count4_drive
-+  count5_drive count6_drive count7_drive count8_drive]
++ [d_code0 d_code1 d_code2 d_code3 d_code4]
++ [code0_drive code1_drive code2_drive code3_drive code4_drive]
 + trim_out_bridge
 .model trim_out_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 + t_rise=100p t_fall=100p
@@ -44,13 +47,3 @@ r_trim_code1 code1_drive code1 1k
 r_trim_code2 code2_drive code2 1k
 r_trim_code3 code3_drive code3 1k
 r_trim_code4 code4_drive code4 1k
-r_trim_done done_drive done 1k
-r_trim_count0 count0_drive count0 1k
-r_trim_count1 count1_drive count1 1k
-r_trim_count2 count2_drive count2 1k
-r_trim_count3 count3_drive count3 1k
-r_trim_count4 count4_drive count4 1k
-r_trim_count5 count5_drive count5 1k
-r_trim_count6 count6_drive count6 1k
-r_trim_count7 count7_drive count7 1k
-r_trim_count8 count8_drive count8 1k
