@@ -139,8 +139,8 @@ Drawn pixel: shapes past the cell ends
    The area figure read 1173.5 um2 for a 32.0 x 36.4 um frame, because the
    wells drawn by the PMOS PCells reached 0.22 um past the cell ends, and
    later 1166.3 um2 because the strap pads did. Devices now start 0.65 um
-   from the ends, and the strap pads run along the rails. The figure is
-   1164.8 um2.
+   from the ends, and the strap pads run along the rails. The figure was
+   then 1164.8 um2.
 
 Supply steps coupled through the timer capacitor
    The PMOS timer capacitor had its channel and well on vdd, while the trip
@@ -189,3 +189,11 @@ Trip current following the supply
    capacitor 6.8 um by 4 um), and the supply bench reads 61.4 uA. The supply
    dependence stays. Code 0 at tt reads 64.6 ns at 3.0 V and 69.5 ns at
    3.6 V, against 65.9 ns and 66.7 ns with the PMOS capacitor.
+
+Drawn pixel: timer stubs too close
+   Once the timer capacitor had moved into the NMOS row of the timer pair,
+   the PMOS row was 2 um high instead of 4.75 um, and the layout script's own
+   spacing check stopped before DRC. The tp stub from the xtp gate was now
+   short, so it was lengthened to the Metal2 area and came within 0.125 um of
+   the hbias stub from the xtm gate at the same x. tp now runs on the track
+   next to the PMOS row.

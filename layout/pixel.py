@@ -102,10 +102,10 @@ DEVICES = {
     "xtm": ("nmosHV", 1.0, 4.0, 1),
     "xtp": ("pmosHV", 2.0, 4.0, 1),
     "xto": ("pmosHV", 2.0, 4.0, 1),
-    "xtc": ("pmosHV", 4.75, 4.0, 1),
+    "xtc": ("nmosHV", 6.8, 4.0, 2),
     "xtr": ("nmosHV", 2.0, 0.45, 1),
-    "xth_n": ("nmosHV", 8.0, 1.0, 4),
-    "xth_p": ("pmosHV", 0.3, 6.0, 1),
+    "xth_n": ("nmosHV", 0.7, 0.7, 1),
+    "xth_p": ("pmosHV", 0.3, 2.0, 1),
     "xth_r": ("pmosHV", 1.0, 0.45, 1),
     "xex_n": ("nmosHV", 0.3, 4.0, 1),
     "xex_p": ("pmosHV", 2.0, 0.45, 1),
@@ -130,16 +130,16 @@ DEVICES = {
     "xcol": ("nmosHV", 1.0, 0.45, 1),
     # timer mirror dummies, shorted to their rail so that LVS drops them
     "dmy_n1": ("nmosHV", 1.0, 4.0, 1),
-    "dmy_n2": ("nmosHV", 1.0, 4.0, 1),
     "dmy_p1": ("pmosHV", 2.0, 4.0, 1),
+    "dmy_p2": ("pmosHV", 2.0, 4.0, 1),
 }
 
 # Devices whose first stripe is the drain, resistors with their first
 # terminal on the right, and gate contacts off the middle of a long gate
 # (um from the device's left edge)
-SWAPPED = {"xqf_p"}
+SWAPPED = {"xqf_p", "xth_n", "xtr"}
 TURNED = {"xlim", "xos_r"}
-HEAD_AT = {"xth_p": 1.63, "xth_n": 0.84}
+HEAD_AT = {"xtc": 4.53, "xth_p": 1.25}
 
 # Floor plan
 # From the bottom: the resistor band, then pairs of an NMOS and a PMOS row
@@ -163,8 +163,8 @@ PAIRS = [
         ("xqo_n1", "xqo_p1"), ("xqo_n2", "xqo_p2"), ("xqn_n", "xqn_p"),
         ("xqf_n", "xqf_p"), ("xrd_n", "xrd_p"), ("xex_n", "xex_p")]),
     ("D", "down", [
-        ("dmy_n2", "dmy_p1"), ("xtd", "xtp"), ("xtm", "xto"),
-        ("dmy_n1", "xtc"), (("xtr", "xth_n"), ("xth_p", "xth_r"))]),
+        ("dmy_n1", None), ("xtd", "dmy_p1"), ("xtm", "xtp"),
+        ("xtc", ("xto", "dmy_p2")), (("xth_n", "xtr"), ("xth_p", "xth_r"))]),
 ]
 
 # Nets
@@ -178,14 +178,14 @@ NETS = {
     "vss": dict(pins="""xlim.2 xsen_n.s xh_na.s xh_nb.s xhb_n2.s xh2_n.s
         xw_n1.s xw_n2.s xhn_n.s xqo_n1.s xqo_n2.s xqn_n.s xqf_n.s xd_n1.s
         xd_n2.s xd_n3.s xa_n1.s xa_n2.s xto_n.s xto1_n.s xto2_n.s xtd.s
-        xtm.s xtr.s xth_n.s xth_p.g xex_n.s xrd_n.s xos_c.d xos_c.s
+        xtm.s xtc.d xtc.s xtr.s xth_n.s xth_p.g xex_n.s xrd_n.s xos_c.d xos_c.s
         xos_d.s xoi_n.s xop_n2.s xout_n.s xrow.s xcol.s
-        dmy_n1.d dmy_n1.g dmy_n1.s dmy_n2.d dmy_n2.g dmy_n2.s"""),
+        dmy_n1.d dmy_n1.g dmy_n1.s"""),
     "vdd": dict(pins="""xsen_p.s xq.s xh_pa.s xh_pc.s xhb_p1.s xhb_p2.s
         xh2_p.s xw_p1.s xhn_p.s xqo_p1.s xqn_p.s xqf_p.s xd_p1.s xa_p1.s
-        xto_p.s xto1_p.s xto2_p.s xtp.s xto.s xtc.d xtc.s xth_p.s xth_r.s
+        xto_p.s xto1_p.s xto2_p.s xtp.s xto.s xth_p.s xth_r.s xex_n.g
         xex_p.s xrd_p.s xoi_p.s xop_p1.s xop_p2.s xout_p.s
-        dmy_p1.d dmy_p1.g dmy_p1.s"""),
+        dmy_p1.d dmy_p1.g dmy_p1.s dmy_p2.d dmy_p2.g dmy_p2.s"""),
 
     # limiter pair and sense
     "anode": dict(pins="xsw.d xq.d xsen_n.g xsen_p.g", at={"A": 0}),
@@ -215,11 +215,11 @@ NETS = {
 
     # arm latch
     "dn": dict(pins="""xh_pb.g xh_nb.g xd_n1.d xd_n2.d xd_n3.d xd_p3.d
-        xa_n2.g xa_p2.g xth_r.g""", at={"B": 3, "D": 1}, riser="xa_n2.g"),
+        xa_n2.g xa_p2.g xth_r.g""", at={"B": 3, "D": 1}, riser="xth_r.g"),
     "dn_m1": dict(pins="xd_p1.d xd_p2.s", at={"B": -3}),
     "dn_m2": dict(pins="xd_p2.d xd_p3.s", at={"B": -2}),
     "arm": dict(pins="xd_n3.g xd_p3.g xa_n1.d xa_n2.d xa_p2.d xtr.g",
-                at={"B": 2, "D": 1}, riser="xtr.g"),
+                at={"B": 2, "D": 2}, riser="xtr.g"),
     "arm_m": dict(pins="xa_p1.d xa_p2.s", at={"B": -2}),
 
     # reset timeout
@@ -229,10 +229,10 @@ NETS = {
 
     # timer
     "hbias": dict(pins="xtd.d xtd.g xtm.g", at={"D": 1}),
-    "tp": dict(pins="xtm.d xtp.d xtp.g xto.g", at={"D": 0}),
-    "tcap": dict(pins="xto.d xtc.g xtr.d xth_n.g", at={"D": -1}),
-    "thr": dict(pins="xth_n.d xth_r.d xth_p.d xex_n.g xex_p.g",
-                at={"A": 1, "D": 0}, riser="xex_p.g"),
+    "tp": dict(pins="xtm.d xtp.d xtp.g xto.g", at={"D": -1}),
+    "tcap": dict(pins="xto.d xtc.g xtr.d xth_n.g", at={"D": 1}),
+    "thr": dict(pins="xth_n.d xth_r.d xth_p.d xex_p.g",
+                at={"A": 1, "D": -1}, riser="xex_p.g"),
     "expire": dict(pins="xex_n.d xex_p.d xrd_n.g xrd_p.g", at={"A": 0}),
     "ready": dict(pins="xrd_n.d xrd_p.d xhb_n1.g xhb_p1.g",
                   at={"A": -1, "B": 0}, riser="xrd_n.d"),
@@ -354,8 +354,10 @@ class Device:
         width = self.width
         left = min(self.gates) - self.l / 2
         right = max(self.gates) + self.l / 2
-        if self.ng == 1 and self.l > 0.45:
-            left, right = self.head_x - 0.225, self.head_x + 0.225
+        if self.l > 0.45:
+            # join long fingers near their inner ends only, because the bar's poly loads the gate
+            left = min(min(self.gates) + self.l / 2, self.head_x) - 0.225
+            right = max(max(self.gates) - self.l / 2, self.head_x) + 0.225
 
         # join the fingers clear of the active between them
         bottom = width + 0.18 if self.ng > 1 else width

@@ -66,11 +66,11 @@ The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5
 
 ## Pixel layout
 
-The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 36.4 um along the row (1164.8 um2), so that eight pixels abut into a column and their column tracks join.
+The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 35.05 um along the row (1121.6 um2), so that eight pixels abut into a column and their column tracks join.
 
 ![Pixel layout](doc/pixel_layout.png)
 
-The picture is drawn from the GDS by `doc/plot_layout.py` (`make picture`), with the column running up the page. Along the right side lies the one-shot resistor, folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage, the hold and arm latches with the reset timeout, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends, and the timer capacitor stands between the PMOS source and the threshold stage.
+The picture is drawn from the GDS by `doc/plot_layout.py` (`make picture`), with the column running up the page. Along the right side lies the one-shot resistor, folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage, the hold and arm latches with the reset timeout, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends. The timer capacitor, an NMOS of two fingers, closes the NMOS mirror's row in place of its second dummy and lies between the mirror and the threshold stage. The PMOS source faces the capacitor's first finger across the gap, so the tcap wire runs only over the second finger to the threshold stage.
 
 | Port | Layer | Runs |
 |---|---|---|
@@ -85,16 +85,19 @@ Each device is placed by its instance name from the table of sizes (`DEVICES`) a
 
 `signoff run signoff/pixel.toml` checks the pixel alone on the extracted layout at tt, ss_hot and ff_cold. It holds the quench time of an isolated photon on a fixed hold-off current of 2.3 uA (`benches/pixel_quench.sp`) to the 1.5 ns of the specification, and plants a layout fault that LVS must catch.
 
-| Figure (extracted, `signoff run signoff/pixel.toml`) | Value |
+| Figure (extracted, `signoff run signoff/pixel.toml -j 2` on this commit) | Value |
 |---|---|
 | DRC | no violation |
 | LVS | 75 devices and 9 ports match |
-| Area | 1164.8 um2 |
-| Wiring capacitance | 140.6 fF |
-| Quench time, pixel alone | 0.54 to 0.92 ns (worst at ss_hot) |
+| Area | 1121.6 um2 |
+| Wiring capacitance | 136.1 fF |
+| Wiring on tcap | 7.7 fF |
+| Wiring on col, of it to colline | 8.8 fF, 4.7 fF |
+| Wiring on anode | 3.0 fF |
+| Quench time, pixel alone | 0.54 to 0.93 ns (worst at ss_hot) |
 | Planted fault (hold riser left out) | caught by LVS |
 
-The schematic carries no estimated wire loads, since the extraction gives the real ones. The one-shot resistor is drawn as three stripes of 21.51 um with two bends (`b=2`), which the kit's model counts as the same 66 um of body.
+The wiring figures of single nets add every capacitance on the net in the extracted netlist that the run writes (`build/signoff/pixel/netlists/pixel.spice`), to vss and to other nets. The schematic carries no estimated wire loads, since the extraction gives the real ones. The one-shot resistor is drawn as three stripes of 21.51 um with two bends (`b=2`), which the kit's model counts as the same 66 um of body.
 
 ## Design notes
 
