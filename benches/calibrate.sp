@@ -10,8 +10,7 @@ cref iref 0 50f
 * saturating light from 1 us, or one photon there
 * The code bits and the choice of light are dc sources that the control section alters
 * between runs. alter leaves the circuit as parsed, so every trial and the final photon
-* run on the same mismatch sample; alterparam with reset would parse it anew and draw
-* new random values.
+* run on the same mismatch sample.
 .param t_light = 1u t_search = 1.5u t_end = 1.1u
 .csparam t_light = {t_light} t_search = {t_search} t_end = {t_end}
 vsat sat 0 pwl(0 0 {t_light} 0 {t_light + 10p} 1)
@@ -42,10 +41,12 @@ xup2 a2 b2 vddl vdd 0 level_up
 xup3 a3 b3 vddl vdd 0 level_up
 xup4 a4 b4 vddl vdd 0 level_up
 
-* hold-off DAC and pixel, selected onto an estimated bus and its receiver
+* hold-off DAC and pixel, selected onto the column bus and its receiver
 xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
+* The seven idle pixels of the column load col with about 70 fF, each 8.8 fF of
+* its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
-cbus col 0 40f
+cbus col 0 70f
 xrx col event vddl vdd 0 level_down
 xlogic event event_n vddl 0 rx_load
 
@@ -60,7 +61,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 5n {t_end}
+.tran 5n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(xspad.aval) v(xspad.build)
 
 .control
@@ -94,7 +95,7 @@ while step <= 6
       let k = k + 1
     end
     stop when v(record) > 3.5 when v(xspad.build) > 0.9
-    tran 5n $&t_search
+    tran 5n $&t_search 0 0.25n
     delete all
     let onset_second = 0
     let onset_fourth = 0
@@ -166,7 +167,7 @@ if failed = 0 & final >= 0
     let k = k + 1
   end
   alter vsaturate dc = 0
-  tran 5n $&t_end
+  tran 5n $&t_end 0 0.25n
   let excess = v(cathode) - v(anode) - 10
   meas tran onset when v(xspad.aval)=0.5 rise=1 from=$&t_light
   meas tran armed when excess=2.25 rise=1 from=$&onset

@@ -103,7 +103,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.25n
 .save v(event) v(xspad0.aval) v(xspad1.aval) v(xspad2.aval) v(xspad3.aval) v(xspad4.aval) v(xspad5.aval) v(xspad6.aval) v(xspad7.aval)
 
 .control

@@ -27,10 +27,12 @@ xup2 a2 b2 vddl vdd 0 level_up
 xup3 a3 b3 vddl vdd 0 level_up
 xup4 a4 b4 vddl vdd 0 level_up
 
-* hold-off DAC and pixel, selected onto an estimated bus and its receiver
+* hold-off DAC and pixel, selected onto the column bus and its receiver
 xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
+* The seven idle pixels of the column load col with about 70 fF, each 8.8 fF of
+* its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
-cbus col 0 40f
+cbus col 0 70f
 xrx col event vddl vdd 0 level_down
 xlogic event event_n vddl 0 rx_load
 
@@ -45,7 +47,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(xspad.aval)
 
 .control

@@ -15,8 +15,10 @@ vlight light 0 pwl(0 0 {t_photon} 0 {t_photon + 10p} 1 {t_photon + 60p} 1 {t_pho
 xspad cathode anode light record spad
 
 * pixel selected onto a column bus of eight pixels
+* The seven idle pixels of the column load col with about 70 fF, each 8.8 fF of
+* its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
-cbus col 0 40f
+cbus col 0 70f
 
 * statistics line pull-ups standing for the tile's counters
 xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
@@ -24,7 +26,7 @@ xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
 crow rowline 0 30f
 ccol colline 0 30f
 
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(xspad.aval)
 
 .control

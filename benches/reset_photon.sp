@@ -21,9 +21,11 @@ rb2 b2 0 10k
 rb3 b3 vdd 10k
 rb4 b4 0 10k
 
-* pixel, selected onto an estimated bus and its receiver
+* pixel, selected onto the column bus and its receiver
+* The seven idle pixels of the column load col with about 70 fF, each 8.8 fF of
+* its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
-cbus col 0 40f
+cbus col 0 70f
 xrx col event vddl vdd 0 level_down
 xlogic event event_n vddl 0 rx_load
 xevents event event_count edge_counter threshold=0.6
@@ -43,7 +45,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(event_count) v(xspad.aval) v(xspad.build) v(xpix.hold) v(xpix.sn)
 
 .control

@@ -33,7 +33,7 @@ xdrn dn_out dn_in 0 0 sg13_hv_nmos w=1u l=0.45u
 * pass it onto the bus through a selected gate
 xtgn dn_out vdd_bus bus 0 sg13_hv_nmos w=1u l=0.45u
 xtgp dn_out 0 bus vdd_bus sg13_hv_pmos w=1u l=0.45u
-cbus bus 0 40f
+cbus bus 0 70f  ; seven idle pixels and the selected one's own track
 
 xdn bus dn_y vddl_dn vdd_dn 0 level_down
 

@@ -25,13 +25,9 @@ blight light 0 v = max(max(v(sat), v(photon)), v(laser))
 
 xspad cathode anode light record spad
 
-* 25 MHz reference clock, digital, first rising edge at 0
-aclk clk_ctl d_clk trim_clock
-vclk_ctl clk_ctl 0 dc 1
-.model trim_clock d_osc cntl_array=[0 2] freq_array=[25e6 25e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=10p fall_delay=10p
-
-* the other logic inputs from 1.2 V sources through 1 kohm, 100 ps edges
+* logic inputs from 1.2 V sources through 1 kohm, 100 ps edges
+vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 19.9n 40n)
+rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddl})
 rrst rst_src rst_n 1k
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vddl} {t_start + 200n} {vddl} {t_start + 200.1n} 0)
@@ -48,10 +44,10 @@ xup4 code4 b4 vddl vdd 0 level_up
 xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
 
 * pixel on the column bus
-* The seven idle pixels of the column are an estimated 40 fF: the bus wire at
-* 0.1 fF/um over 8 x 32 um and seven transmission-gate junctions.
+* The seven idle pixels of the column load col with about 70 fF, each 8.8 fF of
+* its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
-cbus col 0 40f
+cbus col 0 70f
 xrx col event vddl vdd 0 level_down
 
 * statistics line pull-ups standing for the tile's counters
@@ -60,7 +56,7 @@ xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
 crow rowline 0 30f
 ccol colline 0 30f
 
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(xspad.aval)
 
 .control

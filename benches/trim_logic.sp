@@ -1,18 +1,18 @@
 * trim_search co-simulation
 
-* The reference clock comes in as the digital node d_clk from the deck that includes this
-* file. The logic is not on transistors, so an analog clock would only add four solver
-* breakpoints a cycle and load nothing.
-
 * bridge the inputs
 * The bridges use a single mid-rail threshold. With separate in_low and in_high the bridge
 * emits x during every edge, and Icarus takes both 0->x and x->1 as rising edges.
-a_trim_in [rst_n start event count_en]
-+ [d_rst_n d_start d_event d_count_en] trim_in_bridge
+* The clock stays analog. With a digital clock the solver's rejected steps at its edges
+* turned the co-simulation's time back by up to 0.4 ns, against some 10 ps on the edges
+* of an analog source.
+a_trim_in [clk rst_n start event count_en]
++ [d_clk d_rst_n d_start d_event d_count_en] trim_in_bridge
 .model trim_in_bridge adc_bridge in_low={vddl/2} in_high={vddl/2}
 + rise_delay=10p fall_delay=10p
 
 * load the input pins
+c_trim_clk clk 0 5f
 c_trim_rst_n rst_n 0 5f
 c_trim_start start 0 5f
 c_trim_event event 0 5f

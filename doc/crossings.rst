@@ -49,8 +49,9 @@ To repeat every run below, type::
 
    make crossings
 
-It takes about 2.5 minutes on two cores. Every figure on this page comes
-from that run on the schematic netlists with their estimated wire loads.
+It takes about 3 CPU-minutes (1.5 minutes on two cores). Every figure on
+this page comes from that run, with the drawn pixel's extracted wiring
+capacitance and the other blocks on their schematics.
 
 Benches
 -------
@@ -87,55 +88,55 @@ Results
      - Verdict
    * - ss_cold_high
      - deadtime
-     - code 0 68.6 ns, code 31 22.9 ns
+     - code 0 68.5 ns, code 31 23.1 ns
      - range_long and range_short met
    * - ff_hot_low
      - deadtime
-     - code 0 64.1 ns, code 31 22.0 ns
+     - code 0 63.8 ns, code 31 22.1 ns
      - range_long and range_short met
    * - ss_bcs_hot
      - deadtime
-     - code 0 66.3 ns, code 31 23.1 ns
+     - code 0 66.5 ns, code 31 23.5 ns
      - range_long and range_short met
    * - ff_wcs_cold
      - deadtime
-     - code 0 67.2 ns, code 31 22.1 ns
+     - code 0 66.6 ns, code 31 22.1 ns
      - range_long and range_short met
    * - ss_cold_high
      - quench
-     - quench 0.72 ns, peak 1.71 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.69 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles
      - quench_time and peak_current met
    * - ff_hot_low
      - quench
-     - quench 0.78 ns, peak 1.72 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.73 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles
      - quench_time and peak_current met
    * - ss_bcs_hot
      - quench
-     - quench 0.97 ns, peak 1.70 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.98 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles
      - quench_time and peak_current met
    * - ff_wcs_cold
      - quench
-     - quench 0.57 ns, peak 1.73 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.54 ns, peak 1.68 mA, overlap 0 ps, 13 saturating cycles
      - quench_time and peak_current met
    * - ss_cold_high
      - shifters
-     - level_up 0.48 ns rise, 1.08 ns fall; level_down 0.22 ns rise,
-       1.26 ns fall, event 4.32 ns, one edge
+     - level_up 0.48 ns rise, 1.08 ns fall; level_down 0.28 ns rise,
+       1.52 ns fall, event 4.61 ns, one edge
      - works
    * - ff_hot_low
      - shifters
-     - level_up 0.32 ns rise, 1.26 ns fall; level_down 0.24 ns rise,
-       0.85 ns fall, event 3.93 ns, one edge; static 3.6 nA and 6.4 nA
+     - level_up 0.32 ns rise, 1.26 ns fall; level_down 0.30 ns rise,
+       1.10 ns fall, event 4.22 ns, one edge; static 3.7 nA and 6.4 nA
      - works
    * - ss_bcs_hot
      - shifters
-     - level_up 0.49 ns rise, 1.61 ns fall; level_down 0.35 ns rise,
-       1.25 ns fall, event 4.26 ns, one edge
+     - level_up 0.49 ns rise, 1.61 ns fall; level_down 0.47 ns rise,
+       1.58 ns fall, event 4.58 ns, one edge
      - works
    * - ff_wcs_cold
      - shifters
-     - level_up 0.19 ns rise, 0.73 ns fall; level_down 0.14 ns rise,
-       0.53 ns fall, event 3.63 ns, one edge
+     - level_up 0.19 ns rise, 0.73 ns fall; level_down 0.18 ns rise,
+       0.69 ns fall, event 3.83 ns, one edge
      - works
    * - ss_cold_high
      - dac_sweep
@@ -175,7 +176,7 @@ photon arrives at 200 ns. Because the unpowered anode floats up to about
 any excess bias that sustains an avalanche, as a dark count would. The 3.3 V
 rail ramps up at 500 ns, and an isolated photon at 1.5 us checks the pixel
 at code 10. The run is ``make crossings`` at the four locked corners, on the
-schematic.
+extracted pixel.
 
 .. list-table::
    :header-rows: 1
@@ -187,29 +188,29 @@ schematic.
      - Armed again
      - Dead time afterwards
    * - tt
-     - 1.10 mA
-     - 1.89 V
-     - 13.5 ns
-     - 193 ns
-     - 39.6 ns
-   * - ss_hot
-     - 1.12 mA
-     - 1.88 V
-     - 14.4 ns
-     - 213 ns
+     - 1.09 mA
+     - 1.90 V
+     - 13.8 ns
+     - 192 ns
      - 39.7 ns
+   * - ss_hot
+     - 1.10 mA
+     - 1.90 V
+     - 14.5 ns
+     - 213 ns
+     - 40.1 ns
    * - ss_cold
-     - 1.06 mA
+     - 1.05 mA
      - 1.92 V
-     - 14.7 ns
+     - 14.8 ns
      - 235 ns
-     - 37.9 ns
+     - 38.2 ns
    * - ff_cold
      - 1.11 mA
      - 1.89 V
      - 12.8 ns
-     - 167 ns
-     - 39.2 ns
+     - 166 ns
+     - 39.0 ns
 
 Times are counted from the start of the 20 ns rail ramp. With the rail
 absent, the avalanche latches and its whole current (about 1.1 mA a pixel)

@@ -83,9 +83,8 @@ Timestep too small
    the SPAD model's current at zero excess bias (now a smooth softplus), and
    a PMOS accumulation capacitor with its well at ground as the timer
    capacitor (now an NMOS capacitor on vss). The benches run with gear
-   integration, reltol 1e-4 and KLU. Tolerances of 3e-4 and
-   looser, and a trtol of 7 with the XSPICE parts, still fail at some
-   corner.
+   integration, reltol 1e-4 and KLU. Looser tolerances are taken up under
+   CI time below.
 
 Trim bench far over its CPU budget
    One whole trim run (search, isolated photons, laser train, 38.5 us) took
@@ -93,8 +92,54 @@ Trim bench far over its CPU budget
    About 600 time points a saturating cycle are spread over some 25 logic
    nodes that switch in turn, and every point evaluates about 180 devices.
    Grouping the DAC's units per bit cut the DAC from 113 to 36 devices and
-   the quench bench by 30%. Looser tolerances stop with "timestep too
-   small". This stays open (see the pending list).
+   the quench bench by 30%. The attempts that followed are the next five
+   entries.
+
+CI time, attempt 1: looser reltol
+   On the quench bench at tt (1.6 us, 13 saturating cycles) the kit's PSP
+   devices took 19.2 s of the 22.3 s of analysis, at 46,235 Newton
+   iterations and 10,113 accepted points, of which about 270 a cycle fall in
+   the first 2 ns after the avalanche and 175 at the timer's expiry. reltol
+   3e-4 and 5e-4 cut the iterations to 33,499 and 28,893 with the same
+   quench time. reltol 1e-3, and trapezoidal integration at 1e-3, stopped
+   with "timestep too small" at 1.33 us. With reltol 5e-4 for every deck the
+   trim bench took about 20 CPU-minutes at tt, and at ss_cold it stopped
+   with "timestep too small" at 12.35 us, so reltol stays at 1e-4.
+
+CI time, attempt 2: a digital clock and no count bridges
+   The trim logic's count and done outputs drove dangling nodes through
+   bridges whose edges added solver breakpoints at every event, so they now
+   stay digital. A 25 MHz d_osc clock in place of the pulse source removed
+   the 21% of time points that the clock's edges cost on a quench bench, but
+   the solver's rejected steps at its edges turned the co-simulation's time
+   back by 416 to 861 ps at tt, ss_hot and ff_cold, against the bench's
+   bound of 100 ps. The clock stays an analog source.
+
+CI time, attempt 3: trtol for a circuit with XSPICE parts
+   ngspice sets trtol to 1 in a circuit with XSPICE parts ("Reducing trtol
+   to 1 for xspice 'A' devices"), which is why a trtol option changed
+   nothing. The control variable xtrtol sets it. A quench bench stretched to
+   86 to 91 saturating cycles ran at the four corners. With xtrtol 7 or 5
+   and the default maximum step of 1 ns it stopped at ss_cold, at 1.14 us
+   and 0.24 us, each time where the timer's threshold stage snaps after
+   steps of 1 ns along the ramp. With the step capped at 0.25 ns every run
+   passed, and the Newton iterations at tt fell from 163,350 (xtrtol 7) to
+   146,009 (xtrtol 12), and to 139,790 at xtrtol 20 with a 0.2 ns cap. The
+   quench time moved by at most 6 ps and the peak current by 0.7%. Every
+   bench now runs with xtrtol 12, reltol 1e-4 and a 0.25 ns cap.
+
+CI time, attempt 4: floating resistor bodies in the extraction
+   The first column run on the extracted pixel took over 5 CPU-minutes. Its
+   power-up needed 28 Newton iterations a time point against 4.5 on the
+   schematic, because the C-only extraction gives the body of each rppd
+   resistor a net that only coupling capacitors reach, two a pixel. A
+   shunt of 1 Tohm from every node (rshunt) brought it to 4.4.
+
+CI time, attempt 5: the column bench
+   The column now runs its eight pixels on ideal 2.3 uA hold-off sources,
+   since the DAC is not in the photon-to-output path, which removes 288 of
+   its devices, and the first photon comes at 0.4 us instead of 1 us. With
+   attempts 3 and 4 a column run takes 83 s at tt on the extracted pixels.
 
 Drawn pixel: PMOS implant over the well tap
    The first DRC run of the drawn pixel (``signoff run signoff/pixel.toml

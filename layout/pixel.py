@@ -102,7 +102,7 @@ DEVICES = {
     "xtm": ("nmosHV", 1.0, 4.0, 1),
     "xtp": ("pmosHV", 2.0, 4.0, 1),
     "xto": ("pmosHV", 2.0, 4.0, 1),
-    "xtc": ("nmosHV", 6.8, 4.0, 2),
+    "xtc": ("nmosHV", 6.4, 4.0, 2),
     "xtr": ("nmosHV", 2.0, 0.45, 1),
     "xth_n": ("nmosHV", 0.7, 0.7, 1),
     "xth_p": ("pmosHV", 0.3, 2.0, 1),

@@ -7,8 +7,6 @@ cosim_smoke trim logic co-simulation at a fixed 38 ns event period
 * drive the inputs
 vclk clk_source 0 pulse(0 {vddl} 20n 100p 100p 19.9n 40n)
 rclk clk_source clk 1k
-cclk clk 0 5f
-aclk [clk] [d_clk] trim_in_bridge
 vrst rst_source 0 pwl(0 0 100n 0 100.1n {vddl})
 rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0 301n 0 301.1n {vddl} 501n {vddl} 501.1n 0)
