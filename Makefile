@@ -1,5 +1,5 @@
 CONFIG := signoff/gannet_quench.toml
-BENCHES := quench deadtime supply_step column supply trim
+BENCHES := quench deadtime supply_step column supply calibrate trim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all rtl layout picture typical test test-logic test-cosim test-scripts check signoff pending crossings clean

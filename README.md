@@ -66,7 +66,7 @@ The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5
 
 ## Pixel layout
 
-The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 35.05 um along the row (1121.6 um2), so that eight pixels abut into a column and their column tracks join.
+The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 34.85 um along the row (1115.2 um2), so that eight pixels abut into a column and their column tracks join.
 
 ![Pixel layout](doc/pixel_layout.png)
 
@@ -89,9 +89,9 @@ Each device is placed by its instance name from the table of sizes (`DEVICES`) a
 |---|---|
 | DRC | no violation |
 | LVS | 75 devices and 9 ports match |
-| Area | 1121.6 um2 |
-| Wiring capacitance | 136.1 fF |
-| Wiring on tcap | 7.7 fF |
+| Area | 1115.2 um2 |
+| Wiring capacitance | 135.6 fF |
+| Wiring on tcap | 7.4 fF |
 | Wiring on col, of it to colline | 8.8 fF, 4.7 fF |
 | Wiring on anode | 3.0 fF |
 | Quench time, pixel alone | 0.54 to 0.93 ns (worst at ss_hot) |
