@@ -3,9 +3,12 @@ Design review
 
 The plan of gannet-quench was reviewed before design work by reviewers who
 had no part in it, working concrete cases by hand at the worst corners. A
-second review of the plan added cases C1 and C2. The table keeps each failing
+second review of the plan added cases C1 and C2, and the review of the first
+cut, run whole in a clean clone, added R1 to R6. The table keeps each failing
 case, its severity, the fix in the design, and the test or run that covers
-it, with the status of that test in the current build.
+it, with the status of that test in the current build. Every status below is
+on the drawn pixel with its extracted wiring capacitance, in the CI run given
+in the README, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +30,7 @@ it, with the status of that test in the current build.
        trip, releases the reset and empties the timer capacitor. A trip while
        the reset still conducts is quenched by the reset timeout.
      - ``quench`` bench, isolated photon and saturating cycles, rows
-       quench_time and peak_current. Met on the schematic at all four
-       corners.
+       quench_time and peak_current. Met at all four corners.
    * - DR2
      - A timer that discharges from VDD makes the dead time follow supply
        and gate oxide, and the code range misses 60 ns at ss and 25 ns at
@@ -39,10 +41,9 @@ it, with the status of that test in the current build.
        pull-up. The capacitor is an NMOS on vss, and the trip lies a fixed
        overdrive above the threshold that it shares with the threshold NMOS.
        The base is 13 units, which the plan allows.
-     - ``deadtime`` bench, rows range_long and range_short. Met on the
-       schematic at all four corners, with code 0 at 64.0 ns or more and
-       code 31 at 23.2 ns or less. Met at the four crossings recorded in
-       Crossings.
+     - ``deadtime`` bench, rows range_long and range_short. Met at all four
+       corners, with code 0 at 64.3 ns or more and code 31 at 23.6 ns or
+       less. Met at the four crossings recorded in Crossings.
    * - DR3
      - A 2.8 mA limiter balances the avalanche 50 to 80 mV above the sense
        trip at ff_cold, so the trip is slow and mismatch-sensitive.
@@ -71,7 +72,8 @@ it, with the status of that test in the current build.
      - A sixth window keeps the code whose count is nearer 128. The timer
        capacitor is emptied during the armed interval, and the isolated dead
        time is measured after the search.
-     - ``trim`` bench, row trimmed_deadtime (8 mismatch samples), and the
+     - ``calibrate`` bench, row trimmed_deadtime (8 mismatch samples), the
+       ``trim`` bench's own row trimmed_deadtime_search at tt, and the
        printed difference between the saturating period and the dead time.
    * - DR6
      - With the SPAD bias present and VDD absent, the anode rises until a
@@ -100,13 +102,14 @@ it, with the status of that test in the current build.
        pull-ups, and the statistics pull-downs follow the one-shot. The
        threshold stage has a 6 um long pull-up, so its crowbar current is
        bounded.
-     - ``supply`` bench, row supply_current. Met on the schematic.
+     - ``supply`` bench, row supply_current. Met at tt.
    * - DR9
      - The trim bench alone can spend the CI budget of 150 CPU-minutes.
      - medium
      - The DAC's mirror units are grouped per bit into one device each,
-       which the kit's area-scaled mismatch treats as the sum of its units,
-       and the benches set no maximum time step.
+       which the kit's area-scaled mismatch treats as the sum of its units.
+       The replayed search of the calibrate bench answers for the trimmed
+       dead time, so the trim bench runs only at the four corners (see R1).
      - CPU time of each bench and of the whole CI run, given in the README.
    * - C1
      - A photon during the reset, with the anode still above the sense
@@ -129,13 +132,68 @@ it, with the status of that test in the current build.
        the 32 pulses sent and the avalanches recorded, and sums absolute
        differences everywhere.
      - ``trim`` bench, and the bench script's own tests.
+   * - R1
+     - A whole CI run took 433 CPU-minutes, most of it in twelve trim runs of
+       29 to 30 minutes, and the drawn pixel only adds capacitance.
+     - high
+     - The calibrate bench replays the search on the transistors of each
+       mismatch sample, so the trim bench runs only at the four corners.
+       Every bench runs with xtrtol 12 and a 0.25 ns step cap, the count
+       outputs of the logic stay digital, the column bench runs its pixels
+       on ideal hold-off sources, and a 1 Tohm shunt gives the extraction's
+       floating resistor bodies a DC path. The attempts are in Design
+       failures.
+     - CPU time of every bench and of the whole CI run, in the README. The
+       whole run takes 108.6 CPU-minutes. A trim run takes 17.3 at tt, over
+       the 15 planned, and stays listed.
+   * - R2
+     - A 100 mV supply step in mid-ramp moved the dead time by about 11%,
+       because the timer capacitor's other plate was vdd.
+     - medium
+     - The timer capacitor is an NMOS with its channel and body on vss, the
+       rail that the trip is referred to.
+     - ``supply_step`` bench and the stretch row supply_step_shift (2%).
+       1.03% at tt (4.1 ps/mV) and 0.87% at ss_cold (3.3 ps/mV).
+   * - R3
+     - Quench and reset conducted together for about 0.1 ns at the end of
+       every hold-off.
+     - medium
+     - The switch is interlocked from the quench gate itself through a
+       high-trip inverter (qoff), so it closes only once qn holds the quench
+       PMOS off.
+     - ``quench`` bench and row quench_reset_overlap, from node voltages
+       against 0.4 V of gate drive. 0 ps at all four corners.
+   * - R4
+     - The code range kept 3.9% and 6.3% before extraction, which adds
+       capacitance on tcap.
+     - medium
+     - The NMOS capacitor and its threshold stage centre the range, and the
+       capacitor was narrowed from 6.8 um to 6.4 um once the extraction
+       showed code 31 at 24.6 ns at ss_hot.
+     - Rows range_long and range_short, and the crossings. Code 0 at 64.3 ns
+       or more and code 31 at 23.6 ns or less at the corners, and 63.8 ns
+       and 23.5 ns at the crossings, at least 5% inside the range.
+   * - R5
+     - The plan's table of runs and CPU time did not add up and left out
+       several runs.
+     - medium
+     - The README's bench table gives every run of CI with its measured CPU
+       time.
+     - As R1.
+   * - R6
+     - The search centres the saturating period, which is longer than the
+       isolated dead time.
+     - low
+     - None needed for the 6% row.
+     - The trim bench prints the period excess, 0.36 ns at tt, and the
+       calibrate bench prints the period at the chosen code.
 
 Changes to the plan
 -------------------
 
-The first cut departs from the plan in the points below. They have not yet
-had a review by reviewers outside the design, which the pending list keeps
-open.
+The design departs from the plan in the points below. The review of the
+first cut read the first three. The last three came after it and have not had
+a review outside the design, which the pending list keeps open.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +217,18 @@ open.
      - A photon during the reset (case C1) never gives a sense edge. The
        timeout quenches it, and the one-shot then still gives one event for
        it.
+   * - The timer capacitor is an NMOS with its channel and body on vss, and
+       the threshold NMOS is 0.7 um by 0.7 um on a triode PMOS pull-up.
+     - A supply step no longer reaches tcap through the capacitor (R2). The
+       trip lies a fixed overdrive above the threshold that the capacitor
+       and the threshold NMOS share, so the code range holds over process
+       and temperature.
+   * - The switch gate is a NOR of the hold latch and an inverter of the
+       quench gate, not of the hold latch alone.
+     - The switch closes only once the quench PMOS is off (R3).
+   * - Every bench caps its time step at 0.25 ns and runs with xtrtol 12,
+       where the plan set no maximum step.
+     - ngspice lowers trtol to 1 for a circuit with XSPICE parts. Set back
+       and loosened, it halves the Newton iterations, and the cap keeps the
+       solver from stopping where the threshold stage snaps (Design
+       failures, CI time).

@@ -64,8 +64,8 @@ Node name clash
 Photons before the reference had settled
    The DAC's reference diode and its gate line charge from the 1 uA
    reference alone and settle in about 0.5 us. Photons at 200 ns found the
-   pixel still in its power-up hold-off. Every bench now starts its stimulus
-   at 1 us.
+   pixel still in its power-up hold-off. Every bench on the DAC now starts
+   its stimulus at 1 us.
 
 Reference shunt taking reference current
    A 20 Mohm source impedance on the reference sink carried 4 to 9% of the
@@ -140,6 +140,8 @@ CI time, attempt 5: the column bench
    since the DAC is not in the photon-to-output path, which removes 288 of
    its devices, and the first photon comes at 0.4 us instead of 1 us. With
    attempts 3 and 4 a column run takes 83 s at tt on the extracted pixels.
+   A trim run then takes 17.3 CPU-minutes at tt, still over the 15 planned,
+   and the whole CI run 108.6 CPU-minutes.
 
 Drawn pixel: PMOS implant over the well tap
    The first DRC run of the drawn pixel (``signoff run signoff/pixel.toml

@@ -24,11 +24,33 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice with the kit's models; nothing is drawn or extracted yet, and there is no model yet. The runs are `signoff run signoff/gannet_quench.toml` and `signoff run signoff/pixel_cases.toml` on this commit, at the four locked corners (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit 4a7ec72, whose circuits and benches this commit keeps. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. There is no model yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | View | Run |
+|---|---|---|---|---|---|
+| quench_time | at most 1.5 ns | 0.927 ns | ss_hot | extracted pixel | `signoff run signoff/gannet_quench.toml`, quench |
+| peak_current | at most 3.5 mA | 1.698 mA | ff_cold | extracted pixel | same, quench |
+| range_long | at least 60 ns | 64.27 ns | ss_cold | extracted pixel | same, deadtime |
+| range_short | at most 25 ns | 23.56 ns | ss_hot | extracted pixel | same, deadtime |
+| trimmed_deadtime | 37.6 to 42.4 ns | 39.16 ns (39.16 to 40.37 ns, codes 9 to 11) | tt, 8 mismatch samples | extracted pixel | same, calibrate |
+| delay_spread | at most 100 ps | 35.7 ps | ss_hot, 5 mismatch samples a corner | extracted pixels | same, column |
+| supply_current | at most 100 uA | 69.8 uA | tt | extracted pixel | same, supply |
+| function_typical | 0 counts | 0 | tt | extracted pixel | same, trim |
+| function_corners | 0 counts | 0 at every corner | all four | extracted pixel | same, trim |
+| model_agreement | at most 5% | not built | | | |
+| logic_bench, logic_reset | 0 | not built as benches of the configuration | | | |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0 ns, 0 violations | not built | | | |
+| trimmed_drift (stretch) | at most 10% | not built (model) | | | |
+| delay_spread_stretch (stretch) | at most 60 ps | 35.7 ps | ss_hot | extracted pixels | same, column |
+| quench_reset_overlap (own) | 0 ps | 0 ps at every corner | all four | extracted pixel | same, quench |
+| supply_step_shift (own, stretch) | at most 2% | 1.03% | tt (0.87% at ss_cold) | extracted pixel | same, supply_step |
+| trimmed_deadtime_search (own) | 37.6 to 42.4 ns | 39.67 ns, code 10 | tt | extracted pixel | same, trim |
+| reset_photon_counted (own) | 0 counts | 0 at every corner | all four | extracted pixel | `signoff run signoff/pixel_cases.toml` |
+| reset_photon_peak (own) | at most 3.5 mA | 1.695 mA | ff_cold | extracted pixel | same |
+| balance_margin (own) | at least 0.4 V | 0.850 V | ff_cold | extracted pixel | same |
+| pixel_quench_time (own) | at most 1.5 ns | 0.928 ns | ss_hot | extracted pixel alone | `signoff run signoff/pixel.toml` |
 
-Rows that the specification holds on extracted layout are met here on the schematic only. What is still open, with its best figure and reason, is in `signoff/pending`, which `make check` prints at its end.
+The trim bench at the other corners, on the same run: the search picks code 11 at ss_hot (38.52 ns), 9 at ss_cold (39.62 ns) and 9 at ff_cold (40.52 ns), and counts all 32 laser pulses everywhere. `signoff/gannet_quench.toml` ends in SIGNOFF OPEN because the rows of the model, the logic bench and the flow are not built, `signoff/pixel.toml` and `signoff/pixel_cases.toml` end in SIGNOFF PASS. What is still open, with its reason, is in `signoff/pending`, which `make check` prints at its end.
 
 ## Set-up
 
@@ -52,13 +74,38 @@ make check    # runs the project's own tests, signoff on every configuration, an
 | column of eight | `cells/column.sp` (a level above, included by the column bench) | anode0 to 7, hbias0 to 7, sel0 to 7, sel_n0 to 7, row0 to 7, colline, event, vddl, vdd, vss |
 | trim_search | `rtl/trim_search.sv` | clk, rst_n, start, event, count_en, code[4:0], done, count[8:0] |
 
-The pixel's dead time is t_fixed + K / (13 + code), with K near 820 ns and t_fixed near 3.9 ns at tt. The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first.
+The pixel's dead time is t_fixed + K / (13 + code), with K near 815 ns and t_fixed near 4.2 ns at tt on the drawn pixel. The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first.
 
 ## Benches
 
-| Bench | Contents | Runs | CPU time a run |
+Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Python script around a deck. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run below.
+
+| Bench | Contents | Runs in CI | CPU time a run |
 |---|---|---|---|
-BENCH_TABLE
+| quench | pixel, DAC, bus, receiver; an isolated photon, then 13 saturating cycles | 4 corners | 0.3 min |
+| deadtime | pixel, DAC, level_up; isolated photons at code 0 and code 31 | 4 corners | 0.2 min |
+| supply_step | dead time at code 10 with a 100 mV step of vdd 20 ns into the ramp, both signs | tt, ss_cold | 0.25 min |
+| column | eight pixels on their shared bus, each fired in turn while selected | 5 samples at each of 4 corners | 1.4 min |
+| supply | pixel, DAC, shifters and line pull-ups at code 10, 20 laser periods | tt | 0.6 min |
+| calibrate | the search replayed on the transistors: six trial codes, each a short saturating run, then an isolated photon at the chosen code | 8 samples at tt | 1.05 min |
+| trim | whole circuit with trim_search in co-simulation: the search, two isolated photons, 32 laser pulses | 4 corners | 17.3 min |
+| reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
+| pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
+
+The whole `.ci/run` in a clean clone, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 107.8 CPU-minutes of user time and 0.8 of system time (108.6 in all, against the 150 that a 2-core CI machine allows) and 23.5 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28 and the eight calibrate runs 8.5.
+
+Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The attempts that led there are in `doc/failures.rst`.
+
+The calibrate bench takes each trial code through the five level_up shifters from 1.2 V sources through 1 kohm, runs the power-up and four saturating avalanches, and takes the count that a window of 128 cycles of the 25 MHz clock would hold (5120 ns over the settled period, to the nearest whole event). It keeps a trial bit while the count is below 128, and in a sixth step keeps whichever of c and c + 1 has the count nearer 128, the lower on a tie, as trim_search does. Without mismatch at tt, calibrate and trim pick the same code:
+
+| Bench (tt, no mismatch, extracted pixel) | Code | Saturating period | Dead time |
+|---|---|---|---|
+| calibrate (`signoff sim signoff/gannet_quench.toml calibrate --corner tt --samples 0`) | 10 | 40.03 ns | 39.67 ns |
+| trim (`signoff sim signoff/gannet_quench.toml trim --corner tt`) | 10 | 40.03 ns | 39.67 ns |
+
+The saturating period is 0.36 ns longer than the isolated dead time, so the search lands that much below 40 ns.
+
+A supply step moves the dead time by 4.1 ps/mV at tt and 3.3 ps/mV at ss_cold (`supply_step` bench, extracted pixel, larger of both signs): a 100 mV step with a 1 ns edge in mid-ramp moves it by 1.03% and 0.87%.
 
 The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5 V from a 12.5 V supply through 50 ohm and 10 pF, 60 fF, 500 ohm, 100 ps build-up, 100 uA latching current, triggered by a photon only at 2.25 V of excess bias or more, and counting its own avalanches. The `reset_photon` bench lowers only the trigger level, so that photons during the reset can fire it. Light pulses from repeated sources are 200 ps wide (100 ps in the reset sweep).
 
@@ -85,7 +132,7 @@ Each device is placed by its instance name from the table of sizes (`DEVICES`) a
 
 `signoff run signoff/pixel.toml` checks the pixel alone on the extracted layout at tt, ss_hot and ff_cold. It holds the quench time of an isolated photon on a fixed hold-off current of 2.3 uA (`benches/pixel_quench.sp`) to the 1.5 ns of the specification, and plants a layout fault that LVS must catch.
 
-| Figure (extracted, `signoff run signoff/pixel.toml -j 2` on this commit) | Value |
+| Figure (extracted, `signoff run signoff/pixel.toml` in the CI run under Results) | Value |
 |---|---|
 | DRC | no violation |
 | LVS | 75 devices and 9 ports match |
