@@ -79,7 +79,7 @@ xto tcap tp vdd vdd sg13_hv_pmos w=2u l=4u  ; 1:1, stays saturated up to the tri
 * supply step in mid-ramp barely reaches tcap. Below its threshold it is in
 * depletion, and the trip lies a fixed overdrive above that same threshold, so
 * the charge to the trip holds over temperature and process.
-xtc vss tcap vss vss sg13_hv_nmos w=6.4u l=4u
+xtc vss tcap vss vss sg13_hv_nmos w=6.4u l=4u  ; with the 7.4 fF of drawn tcap wire, codes 0 and 31 keep 5% inside the range
 
 * discharge while armed
 xtr tcap arm vss vss sg13_hv_nmos w=2u l=0.45u  ; empties the capacitor within the armed interval

@@ -143,6 +143,14 @@ CI time, attempt 5: the column bench
    A trim run then takes 17.3 CPU-minutes at tt, still over the 15 planned,
    and the whole CI run 108.6 CPU-minutes.
 
+CI time, attempt 6: a clock with two breakpoints a cycle
+   A clock that rose in 100 ps and fell over the remaining 39.9 ns of its
+   period (PULSE with no width) was meant to halve the clock's breakpoints.
+   The trim runs took 15.5 to 17.5 CPU-minutes at the four corners, about 2%
+   less at tt, and at every corner the search never finished. The clock
+   stays a pulse with 100 ps edges, and a trim run stays at 17.3
+   CPU-minutes.
+
 Drawn pixel: PMOS implant over the well tap
    The first DRC run of the drawn pixel (``signoff run signoff/pixel.toml
    --only drc``) gave 242 errors of Cnt.g1. The HV PMOS PCell draws its p+
