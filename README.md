@@ -78,7 +78,7 @@ The pixel's dead time is t_fixed + K / (13 + code), with K near 815 ns and t_fix
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Python script around a deck. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run below.
+Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Python script around a deck. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run under Results.
 
 | Bench | Contents | Runs in CI | CPU time a run |
 |---|---|---|---|
