@@ -4,7 +4,7 @@
 * The bridges use a single mid-rail threshold. With separate in_low and in_high the bridge
 * emits x during every edge, and Icarus takes both 0->x and x->1 as rising edges.
 * The clock stays analog. With a digital clock the solver's rejected steps at its edges
-* turned the co-simulation's time back by up to 0.4 ns, against some 10 ps on the edges
+* turned the co-simulation's time back by up to 0.9 ns, against some 10 ps on the edges
 * of an analog source.
 a_trim_in [clk rst_n start event count_en]
 + [d_clk d_rst_n d_start d_event d_count_en] trim_in_bridge

@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix.
-Figures are from the schematic benches at the typical corner unless a corner
-is named.
+Each failure met while building the design, with its cause and its fix.
+Figures are from the benches at the typical corner unless a corner is named.
+Entries up to the trim bench's CPU budget are on the schematic, the drawn
+pixel's entries come from its own DRC, LVS and extraction, and each later
+entry names its view.
 
 Slow quench from a loaded hold latch
    The first pixel took 1.54 ns from onset to quench. The hold latch drove
@@ -96,20 +98,20 @@ Trim bench far over its CPU budget
    entries.
 
 CI time, attempt 1: looser reltol
-   On the quench bench at tt (1.6 us, 13 saturating cycles) the kit's PSP
+   On the schematic quench bench at tt (1.6 us, 13 saturating cycles) the kit's PSP
    devices took 19.2 s of the 22.3 s of analysis, at 46,235 Newton
    iterations and 10,113 accepted points, of which about 270 a cycle fall in
    the first 2 ns after the avalanche and 175 at the timer's expiry. reltol
    3e-4 and 5e-4 cut the iterations to 33,499 and 28,893 with the same
    quench time. reltol 1e-3, and trapezoidal integration at 1e-3, stopped
    with "timestep too small" at 1.33 us. With reltol 5e-4 for every deck the
-   trim bench took about 20 CPU-minutes at tt, and at ss_cold it stopped
+   schematic trim bench took about 20 CPU-minutes at tt, and at ss_cold it stopped
    with "timestep too small" at 12.35 us, so reltol stays at 1e-4.
 
 CI time, attempt 2: a digital clock and no count bridges
    The trim logic's count and done outputs drove dangling nodes through
    bridges whose edges added solver breakpoints at every event, so they now
-   stay digital. A 25 MHz d_osc clock in place of the pulse source removed
+   stay digital. On the schematic, a 25 MHz d_osc clock in place of the pulse source removed
    the 21% of time points that the clock's edges cost on a quench bench, but
    the solver's rejected steps at its edges turned the co-simulation's time
    back by 416 to 861 ps at tt, ss_hot and ff_cold, against the bench's
@@ -119,7 +121,7 @@ CI time, attempt 3: trtol for a circuit with XSPICE parts
    ngspice sets trtol to 1 in a circuit with XSPICE parts ("Reducing trtol
    to 1 for xspice 'A' devices"), which is why a trtol option changed
    nothing. The control variable xtrtol sets it. A quench bench stretched to
-   86 to 91 saturating cycles ran at the four corners. With xtrtol 7 or 5
+   86 to 91 saturating cycles ran at the four corners on the extracted pixel. With xtrtol 7 or 5
    and the default maximum step of 1 ns it stopped at ss_cold, at 1.14 us
    and 0.24 us, each time where the timer's threshold stage snaps after
    steps of 1 ns along the ramp. With the step capped at 0.25 ns every run
@@ -146,7 +148,7 @@ CI time, attempt 5: the column bench
 CI time, attempt 6: a clock with two breakpoints a cycle
    A clock that rose in 100 ps and fell over the remaining 39.9 ns of its
    period (PULSE with no width) was meant to halve the clock's breakpoints.
-   The trim runs took 15.5 to 17.5 CPU-minutes at the four corners, about 2%
+   On the extracted pixel the trim runs took 15.5 to 17.5 CPU-minutes at the four corners, about 2%
    less at tt, and at every corner the search never finished. The clock
    stays a pulse with 100 ps edges, and a trim run stays at 17.3
    CPU-minutes.
@@ -196,6 +198,15 @@ Drawn pixel: shapes past the cell ends
    later 1166.3 um2 because the strap pads did. Devices now start 0.65 um
    from the ends, and the strap pads run along the rails. The figure was
    then 1164.8 um2.
+
+Code range moved by the drawn tcap wire
+   With the NMOS capacitor at 6.8 um by 4 um, the first deadtime run on the
+   extracted pixel (``signoff sim signoff/gannet_quench.toml deadtime`` at
+   the four corners) read code 31 at 24.61 ns at ss_hot and code 0 at
+   67.6 ns or more. The schematic carries no wire loads, and the drawn tcap
+   wire alone adds 7.4 fF. Code 31 then kept only 1.6% inside the 25 ns.
+   The capacitor is now 6.4 um wide, and the same run reads code 31 at
+   23.56 ns or less and code 0 at 64.25 ns or more.
 
 Supply steps coupled through the timer capacitor
    The PMOS timer capacitor had its channel and well on vdd, while the trip

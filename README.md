@@ -74,7 +74,7 @@ make check    # runs the project's own tests, signoff on every configuration, an
 | column of eight | `cells/column.sp` (a level above, included by the column bench) | anode0 to 7, hbias0 to 7, sel0 to 7, sel_n0 to 7, row0 to 7, colline, event, vddl, vdd, vss |
 | trim_search | `rtl/trim_search.sv` | clk, rst_n, start, event, count_en, code[4:0], done, count[8:0] |
 
-The pixel's dead time is t_fixed + K / (13 + code), with K near 815 ns and t_fixed near 4.2 ns at tt on the drawn pixel. The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first.
+The pixel's dead time is t_fixed + K / (13 + code), with K near 815 ns and t_fixed near 4.2 ns at tt, fitted to codes 0 and 31 of the deadtime bench on the extracted pixel in the CI run under Results. The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first.
 
 ## Benches
 
