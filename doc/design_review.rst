@@ -144,7 +144,7 @@ in the README, unless it names another run.
        floating resistor bodies a DC path. The attempts are in Design
        failures.
      - CPU time of every bench and of the whole CI run, in the README. The
-       whole run takes 108.6 CPU-minutes. A trim run takes 17.3 at tt, over
+       whole run takes 108.0 CPU-minutes. A trim run takes 17.3 at tt, over
        the 15 planned, and stays listed.
    * - R2
      - A 100 mV supply step in mid-ramp moved the dead time by about 11%,

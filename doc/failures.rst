@@ -143,7 +143,7 @@ CI time, attempt 5: the column bench
    its devices, and the first photon comes at 0.4 us instead of 1 us. With
    attempts 3 and 4 a column run takes 83 s at tt on the extracted pixels.
    A trim run then takes 17.3 CPU-minutes at tt, still over the 15 planned,
-   and the whole CI run 108.6 CPU-minutes.
+   and the whole CI run 108.0 CPU-minutes.
 
 CI time, attempt 6: a clock with two breakpoints a cycle
    A clock that rose in 100 ps and fell over the remaining 39.9 ns of its

@@ -24,7 +24,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit 4a7ec72, whose circuits and benches this commit keeps. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. There is no model yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit ae62b23 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. An earlier run of 4a7ec72 gave the same figures. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. There is no model yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Pyth
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
 
-The whole `.ci/run` in a clean clone, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 107.8 CPU-minutes of user time and 0.8 of system time (108.6 in all, against the 150 that a 2-core CI machine allows) and 23.5 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28 and the eight calibrate runs 8.5.
+The whole `.ci/run` in a clean clone of ae62b23, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 107.3 CPU-minutes of user time and 0.7 of system time (108.0 in all, against the 150 that a 2-core CI machine allows) and 23.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28 and the eight calibrate runs 8.5.
 
 Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The attempts that led there are in `doc/failures.rst`.
 
