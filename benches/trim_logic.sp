@@ -18,12 +18,17 @@ c_trim_start start 0 5f
 c_trim_event event 0 5f
 c_trim_count_en count_en 0 5f
 
+* hold the host interface idle
+a_trim_host [0 0 0 0 0 0]
++ [d_host_we d_host_code4 d_host_code3 d_host_code2 d_host_code1 d_host_code0] trim_in_bridge
+
 * run the logic
 * The compiled design is opened relative to the folder ngspice runs in, so that folder must
 * be the project root when the analysis starts. A deck elsewhere changes to it first with
 * cd in its control section (for example cd $inputdir/../.. from two levels down). A missing
 * file stalls the analysis instead of failing it, so build the design first.
-a_trim [d_clk d_rst_n d_start d_event d_count_en]
+a_trim [d_clk d_rst_n d_start d_event d_count_en d_host_we
++  d_host_code4 d_host_code3 d_host_code2 d_host_code1 d_host_code0]
 + [d_code4 d_code3 d_code2 d_code1 d_code0 d_done
 +  d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + trim_logic

@@ -8,6 +8,8 @@ module trim_search (
   input  logic       start,
   input  logic       \event ,
   input  logic       count_en,
+  input  logic       host_we,
+  input  logic [4:0] host_code,
   output logic [4:0] code,
   output logic       done,
   output logic [8:0] count
@@ -122,6 +124,10 @@ module trim_search (
   assign upper_count = held_upper ? held_count : window_count;
   assign lower_code  = held_upper ? code : code - 5'd1;
 
+  logic searching;
+
+  assign searching = state == SETTLE || state == WINDOW || state == READ;
+
   // step the search
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -136,17 +142,29 @@ module trim_search (
       code       <= '0;
       done       <= 1'b0;
       count      <= '0;
+    end else if (host_we) begin
+      // A host write ends any search and puts its code in force at once.
+      code  <= host_code;
+      done  <= 1'b0;
+      if (searching) begin
+        gate  <= 1'b0;
+        clear <= 1'b1;
+        state <= IDLE;
+      end
+    end else if (start_rise && (state == IDLE || searching)) begin
+      // A start during a search begins it again from the first trial.
+      code       <= 5'b10000;
+      bit_index  <= 3'd4;
+      final_pass <= 1'b0;
+      done       <= 1'b0;
+      gate       <= 1'b0;
+      clear      <= 1'b1;
+      timer      <= 7'(SETTLE_CYCLES - 1);
+      state      <= SETTLE;
     end else begin
       case (state)
         IDLE: begin
-          if (start_rise) begin
-            code       <= 5'b10000;
-            bit_index  <= 3'd4;
-            final_pass <= 1'b0;
-            done       <= 1'b0;
-            timer      <= 7'(SETTLE_CYCLES - 1);
-            state      <= SETTLE;
-          end else if (counting) begin
+          if (counting) begin
             clear <= 1'b0;
             state <= COUNT_ARM;
           end

@@ -35,6 +35,8 @@ module trim_search_tb;
     .start    (start),
     .\event   (event_in),
     .count_en (count_en),
+    .host_we  (1'b0),
+    .host_code(5'd0),
     .code     (code),
     .done     (done),
     .count    (count)
