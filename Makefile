@@ -2,7 +2,7 @@ CONFIG := signoff/gannet_quench.toml
 BENCHES := quench deadtime supply_step column supply calibrate trim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture typical test test-logic test-cosim test-scripts check signoff pending crossings clean
+.PHONY: all rtl layout picture plots typical test test-logic test-cosim test-scripts check signoff pending crossings clean
 
 all: typical
 
@@ -25,6 +25,16 @@ layout:
 # Picture of the layout for the documents
 picture: layout
 	$(KLAYOUT) -r doc/plot_layout.py
+
+# Datasheet curves from the run folders of a whole signoff run (RUN), outside CI
+RUN := build/signoff/gannet_quench
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+plots: build/venv/bin/python
+	build/venv/bin/python doc/plot_datasheet.py $(RUN)
 
 # Whole circuit at the typical corner, one bench after another
 typical: rtl

@@ -52,6 +52,9 @@ run
 let excess = v(cathode) - v(anode) - 10
 let current_ma = v(xspad.aval) * v(xspad.build) * (excess + abs(excess)) / 2 / 500 * 1000
 
+* write the waveforms for the datasheet's plot
+wrdata quench_wave.txt excess current_ma v(anode)
+
 * quench time of every cycle, onset to excess bias at zero
 let t_stop = t_end - 1n
 meas tran total find v(record) at=$&t_stop

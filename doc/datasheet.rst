@@ -1,0 +1,234 @@
+gannet-quench datasheet
+=======================
+
+gannet-quench is an active quench and reset front end for a P+/N-well SPAD,
+delivered as a hard macro on IHP SG13G2 for the photon-counting tile of a
+time-of-flight PET detector. Each pixel senses the avalanche on the SPAD's
+anode, quenches it within about a nanosecond, holds the SPAD off for a dead
+time that you trim in production to 40 ns, and then resets it. Every
+avalanche puts one event pulse of 4 to 6 ns on the column bus, which eight
+pixels share and a level shifter at its foot carries to the 1.2 V logic. The
+trim logic searches the code of the pixel's hold-off current DAC under
+saturating light, so that the pixel recovers inside one 50 ns period of the
+tile's 20 MHz laser calibration.
+
+Block diagram
+-------------
+
+::
+
+                 12.5 V SPAD bias (ramped after VDD)
+                       |
+                     SPAD
+                       | anode
+   +-------------------+-------------------------------- pixel ------------+
+   | switch + rppd limiter (also the reset)   sense inverter (1.1 to 1.2 V) |
+   | hold latch -> break-before-make -> quench pull-up       arm latch      |
+   | hold-off timer: hbias mirror -> PMOS source -> MOS capacitor -> trip   |
+   | reset timeout (about 1.5 ns)                                           |
+   | one-shot -> output inverter -> transmission gate -> col                |
+   |                            -> rowline, colline pull-downs              |
+   +-----^--------------------------------------------------|--------------+
+         | hbias (1.3 to 4.4 uA)                             | col, 8 pixels
+   holdoff_dac <- iref 1 uA                          level_down (3.3 to 1.2 V)
+         ^ b4..b0 (3.3 V)                                    | event
+   level_up x5 (1.2 to 3.3 V)                                v
+         ^ code[4:0] <------------- trim_search (1.2 V, 25 MHz clk)
+                                     <- start, count_en, host_we, host_code
+
+Operation
+---------
+
+While the pixel is armed, the SPAD sits 2.5 V above its 10 V breakdown and
+the limiter pair (an NMOS switch in series with an rppd resistor) holds the
+anode low. A photon starts an avalanche that lifts the anode. Once the anode
+passes the sense inverter's trip, the hold latch sets, the switch opens and
+the quench PMOS pulls the anode to VDD, which takes the excess bias below
+zero. The hold latch also fires the one-shot, whose pulse the pixel puts on
+``col`` through its transmission gate while ``sel`` is high, and on the
+open-drain ``rowline`` and ``colline``.
+
+The hold-off timer then charges an NMOS capacitor from 0 V with a copy of
+the DAC current ``hbias``. When the capacitor reaches the threshold stage,
+the quench is released, and only after the quench gate is back at VDD does
+the switch close, so quench and reset never conduct together. The switch
+pulls the anode down through the limiter until the anode is below the trip,
+when the arm latch ends the reset and empties the timer capacitor. If a
+photon fires the SPAD during the reset, so that the anode never gets below
+the trip, a reset timeout of about 1.5 ns quenches the SPAD again with a
+discharged timer, and the avalanche is counted as a new event.
+
+The dead time runs from avalanche onset until the excess bias is back at
+2.25 V. It follows
+
+   dead time = t_fixed + K / (n_base + code)
+
+where the timer's charge over the DAC's unit current gives K, the DAC's base
+current in units gives n_base (13 by design), and the quench, sense and reset
+delays give t_fixed. Under saturating light the pixel fires again a short
+trigger time after each re-arm, so the saturating period is the dead time
+plus that trigger time.
+
+Pins
+----
+
+Pixel (one of eight on a column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - anode
+     - inout
+     - 0 to VDD
+     - SPAD anode
+   * - hbias
+     - input
+     - about 1 V, 1.3 to 4.4 uA in
+     - hold-off current from holdoff_dac
+   * - sel, sel_n
+     - input
+     - 3.3 V
+     - row select of the transmission gate onto col
+   * - col
+     - output
+     - 3.3 V
+     - column bus, shared by eight pixels
+   * - rowline, colline
+     - output
+     - open drain
+     - statistics lines, pulled up outside, low during the event pulse
+   * - vdd, vss
+     - supply
+     - 3.3 V, 0 V
+     -
+
+holdoff_dac (one for each pixel): ``iref`` (1 uA sunk from the pin),
+``b0`` to ``b4`` (3.3 V, ``b4`` the MSB), ``iout`` (to the pixel's
+``hbias``), ``vdd``, ``vss``. level_up (five, one for each bit): ``a``
+(1.2 V), ``y`` (3.3 V), ``vddl``, ``vdd``, ``vss``. level_down (one at the
+foot of the column): ``a`` (the column bus), ``y`` (``event``, 1.2 V),
+``vddl``, ``vdd``, ``vss``.
+
+trim_search (1.2 V logic, synchronous to ``clk`` except where noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Use
+   * - clk
+     - input
+     - 1
+     - 25 MHz reference clock
+   * - rst_n
+     - input
+     - 1
+     - reset, active low, asserted at any time and released on the clock
+   * - start
+     - input
+     - 1
+     - a rising edge starts the search, also during a search (asynchronous, synchronised inside)
+   * - event
+     - input
+     - 1
+     - event pulses from level_down, which clock the 9-bit Gray counter
+   * - count_en
+     - input
+     - 1
+     - count mode: events are counted while it is high (asynchronous, synchronised inside)
+   * - host_we
+     - input
+     - 1
+     - high on a clock edge puts ``host_code`` in force, lowers ``done`` and ends a search
+   * - host_code
+     - input
+     - 5
+     - code for the host write
+   * - code
+     - output
+     - 5
+     - code in force, to the level_up shifters and read back by the host
+   * - done
+     - output
+     - 1
+     - high once a search has ended, low from a start or a host write
+   * - count
+     - output
+     - 9
+     - events in the last window or count-mode gate, saturating at 511
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDL
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - SPAD bias
+     - 12.5 V, 2.5 V above a breakdown of 10 V
+   * - Reference current ``iref``
+     - 1 uA
+   * - Reference clock ``clk``
+     - 25 MHz
+   * - Event rate
+     - up to one event each dead time, at least 20 ns apart
+
+Power up in the order VDD, VDDL, then the reference current and the SPAD
+bias, and remove the SPAD bias first. Hold ``rst_n`` low until VDDL and the
+clock are up. The macro keeps no code through a reset or a power cycle, so
+write the production code with ``host_we`` after each power-up.
+
+Production trim
+---------------
+
+The search runs on each pixel under saturating light at 27 C and 3.3 V. Light
+is saturating when the pixel fires again as soon as it re-arms. With a
+detected photon rate R, the pixel waits on average 1/R after each re-arm, so
+the window count falls to 5120 ns / (saturating period + 1/R). For that wait
+to move the count by less than half a count at 40 ns, 1/R must be below
+0.16 ns, a detected rate above 6.4 x 10^9 per second. A lower rate makes the
+search land short by about 1/R (1 ns, or 2.5%, at 10^9 per second). These
+figures follow from the equation above, and no bench simulates light below
+saturation.
+
+The window is 128 cycles of the 25 MHz clock (5.12 us), which holds 128
+events at a period of 40 ns. Each of six windows is preceded by 8 cycles in
+which the new code settles and followed by 3 cycles in which the count is
+read, 139 cycles in all. The first five windows make a binary search from
+code 16, which keeps each trial bit while the window holds fewer than 128
+events. The sixth compares the last code c with c + 1 and keeps the one whose
+count is nearer 128, the lower on a tie.
+
+To trim a pixel:
+
+1. Power up as under Operating range, release ``rst_n``, and select the
+   pixel onto its column with ``sel``.
+2. Illuminate the pixel to saturation.
+3. Raise ``start`` for at least two clock cycles. ``done`` falls.
+4. Wait for ``done``, which rises 834 cycles after the synchronised start
+   edge, about 33.5 us after ``start``.
+5. Read ``code`` and ``count``. ``count`` holds the sixth window's count,
+   taken at one of the two codes that it compared.
+6. Remove the light, and store the code in the test record.
+7. At every later power-up, write the stored code: ``host_code`` with
+   ``host_we`` high for one clock cycle. The code is in force from that clock
+   edge.
+
+A host write during a search ends the search and leaves ``done`` low. A
+``start`` during a search begins it again from code 16. Count mode
+(``count_en`` high) counts events for as many clock cycles as ``count_en``
+was seen high, and leaves the code as it is, so you can check a trimmed
+pixel by counting a known number of laser pulses.

@@ -54,12 +54,14 @@ The trim bench at the other corners, on the same run: the search picks code 11 a
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Yosys and `signoff`. Then:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Yosys with read_slang, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` with their ihp-sg13g2 platform, and `signoff`. Then:
 
 ```
 make          # builds the trim logic and runs every bench at the typical corner
 make check    # runs the project's own tests, signoff on every configuration, and prints signoff/pending
 ```
+
+`make plots` draws the datasheet's curves from the run folders of a whole `signoff run` (it installs matplotlib into `build/venv`), and `make picture` draws the layout.
 
 `signoff` is the project's sign-off tool and is required. A run is signed off only when its last line reads `SIGNOFF PASS`; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -72,13 +74,62 @@ make check    # runs the project's own tests, signoff on every configuration, an
 | level_up | `cells/level_up.sp` | a, y, vddl, vdd, vss |
 | level_down | `cells/level_down.sp` | a, y, vddl, vdd, vss |
 | column of eight | `cells/column.sp` (a level above, included by the column bench) | anode0 to 7, hbias0 to 7, sel0 to 7, sel_n0 to 7, row0 to 7, colline, event, vddl, vdd, vss |
-| trim_search | `rtl/trim_search.sv` | clk, rst_n, start, event, count_en, code[4:0], done, count[8:0] |
+| trim_search | `rtl/trim_search.sv` | clk, rst_n, start, event, count_en, host_we, host_code[4:0], code[4:0], done, count[8:0] |
+| pixel timing model | `model/pixel_model.sv` | t_fixed_ns, k_ns, n_base, trigger_ns, quench_ns, path_ns, width_ns, code[4:0], photon, saturate, avalanche, quenched, event, armed |
 
-The pixel's dead time is t_fixed + K / (13 + code), with K near 815 ns and t_fixed near 4.2 ns at tt, fitted to codes 0 and 31 of the deadtime bench on the extracted pixel in the CI run under Results. The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first.
+The DAC gives 0.1 uA a code step on a base of 13 units, mirrored from the 1 uA reference. Power-up order is 3.3 V, then 1.2 V, then the SPAD bias, which is removed first. `doc/datasheet.rst` is the user guide: pins, operating range, the production trim procedure and the main curves.
+
+### Host interface of trim_search
+
+Every port is synchronous to `clk` except `start`, `count_en` and `event`. `start` and `count_en` pass through two-stage synchronisers, and `event` clocks the Gray-coded event counter, whose value the `clk` domain reads only after it has been frozen for three cycles.
+
+| Port | Direction | Use |
+|---|---|---|
+| host_we | input | high on a `clk` edge puts `host_code` in force at that edge, lowers `done` and ends a search in progress; count mode goes on |
+| host_code[4:0] | input | code of the host write |
+| code[4:0] | output | code in force, to the level_up shifters, and the read-back of the code |
+| count[8:0] | output | events of the last window or count-mode gate, saturating at 511 |
+| done | output | high once a search has ended, low from a `start` or a host write |
+| start | input | a rising edge starts the search from code 16, also during a search |
+| count_en | input | events are counted while it is high |
+
+### Model
+
+`model/pixel_model.sv` is a timed real-number model of one pixel with its DAC. An avalanche starts `trigger_ns` after a photon that finds the pixel armed, or after each re-arm under saturating light. The event follows the onset by `path_ns` and lasts `width_ns`, the quench comes `quench_ns` after the onset, and the pixel re-arms after the dead time t_fixed + K / (n_base + code). The model bench (`benches/model.py`) takes the parameters from block simulations at the corner it runs at: the DAC current at every code, fitted to a line i_lsb (n_base + code), and the pixel timer on five bench currents from 1.3 to 4.4 uA, fitted to t_fixed + Q / I, so that K = Q / i_lsb. It writes them into its run folder (`model_parameters.txt`, with the curve over every code in `model_curve.csv`), runs the model in Icarus, and compares its dead time at codes 0, 16 and 31 with the whole pixel, DAC and level_up shifters on transistors at the same corner. For the trimmed drift it repeats the block simulations at 27 C and 3.3 V with the corner's process, lets `trim_search` search on that model, and gives the dead time of the chosen code on the corner's own model.
+
+| Parameter (CI run under Results, model bench) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| t_fixed | 4.59 ns | 5.83 ns | 4.75 ns | 3.83 ns |
+| K | 810.4 ns | 789.3 ns | 772.5 ns | 815.2 ns |
+| n_base | 13.16 | 13.10 | 13.17 | 13.22 |
+| i_lsb | 0.1000 uA | 0.1001 uA | 0.1001 uA | 0.1000 uA |
+| trigger_ns (saturating period less dead time) | 0.369 ns | 0.827 ns | 0.388 ns | 0.022 ns |
+| quench_ns | 0.683 ns | 0.923 ns | 0.770 ns | 0.541 ns |
+| path_ns (onset to event) | 1.350 ns | 1.944 ns | 1.580 ns | 1.003 ns |
+| width_ns (event pulse) | 5.28 ns | 6.38 ns | 5.77 ns | 4.59 ns |
+
+The model's largest error is at code 0, where the straight line puts the DAC current about 1.4% above the transistors' and the dead time that much short. The DAC's MSB step of about -0.55 LSB is the other part of it.
+
+### Logic bench and flow
+
+The logic bench (`benches/logic.py`) compiles two testbenches with Icarus. `tests/logic_tb.sv` runs trim_search around the model: searches over K and t_fixed spread by plus and minus 30%, each of which must land on a code whose window count is within one count as near 128 as that of the code nearest 40 ns, a step-by-step check of every window's count and trial decision (with one case built so that a window holds exactly 128 events), count mode up to saturation at 511, a host write during a search and while idle, a start before done, and a reset in every state. `tests/logic_reset_tb.sv` holds every input unknown during reset and fails on any output bit that is unknown after it. The RTL's own testbench (`tests/trim_search_tb.sv`, `make test-logic`) stays as it was, with its listed miss.
+
+`flow/run.sh` runs the stock OpenROAD flow of `$FLOW_HOME` on `rtl/trim_search.sv` (platform ihp-sg13g2, `flow/config.mk`, `flow/constraint.sdc`) into a folder given to it: Yosys with read_slang, a 175 um square die, timing repaired at the slow and fast corners, and detailed routing. The SDC declares the 25 MHz `clk` and the event counter's own clock `event` at 20 ns (the shortest dead time), the two as asynchronous clock groups, and a 5% derate on cells and nets. The flow bench (`benches/flow.py`) runs it in its run folder, times the routed design with OpenSTA on one corner's Liberty at a time with the platform's extraction rules, and reads the violations left by the last pass of the detailed router.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+
+| Fault | Patch | Configuration | Must fail |
+|---|---|---|---|
+| DAC bit 4 drawn with the width of bit 3 | `dac_msb_half.patch` | `signoff/gannet_quench.toml` | range_short, and model_agreement (a second entry) |
+| interlock inverter on the quench gate sized the wrong way round, in the schematic and the layout | `interlock_inverted.patch` | `signoff/gannet_quench.toml` | quench_reset_overlap |
+| search keeps a trial bit at exactly 128 | `keep_at_target.patch` | `signoff/gannet_quench.toml` | logic_bench |
+| hold net's Metal4 riser left out | `hold_riser.patch` | `signoff/pixel.toml` | LVS |
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Python script around a deck. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run under Results.
+Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, which are Python scripts around decks, and `logic` and `flow`, which are Python scripts around Icarus and the OpenROAD flow. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run under Results.
 
 | Bench | Contents | Runs in CI | CPU time a run |
 |---|---|---|---|
@@ -89,6 +140,9 @@ Each bench is a plain ngspice deck in `benches/`, except `trim`, which is a Pyth
 | supply | pixel, DAC, shifters and line pull-ups at code 10, 20 laser periods | tt | 0.6 min |
 | calibrate | the search replayed on the transistors: six trial codes, each a short saturating run, then an isolated photon at the chosen code | 8 samples at tt | 1.05 min |
 | trim | whole circuit with trim_search in co-simulation: the search, two isolated photons, 32 laser pulses | 4 corners | 17.3 min |
+| model | DAC at every code and the pixel timer on five bench currents, fitted into the model; the model in Icarus against transistor dead times at codes 0, 16 and 31; the model's search at 27 C and 3.3 V | 4 corners | 0.7 min at tt, 1.2 min at the others |
+| logic | trim_search around the model in Icarus, and the reset test | once | 0.03 min |
+| flow | stock OpenROAD flow of trim_search, OpenSTA at the slow and fast corners | once | 2.2 min |
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
 
