@@ -6,7 +6,7 @@ delivered as a hard macro on IHP SG13G2 for the photon-counting tile of a
 time-of-flight PET detector. Each pixel senses the avalanche on the SPAD's
 anode, quenches it within about a nanosecond, holds the SPAD off for a dead
 time that you trim in production to 40 ns, and then resets it. Every
-avalanche puts one event pulse of 4 to 6 ns on the column bus, which eight
+avalanche puts one event pulse of 4.6 to 6.4 ns on the column bus, which eight
 pixels share and a level shifter at its foot carries to the 1.2 V logic. The
 trim logic searches the code of the pixel's hold-off current DAC under
 saturating light, so that the pixel recovers inside one 50 ns period of the
@@ -232,3 +232,223 @@ A host write during a search ends the search and leaves ``done`` low. A
 (``count_en`` high) counts events for as many clock cycles as ``count_en``
 was seen high, and leaves the code as it is, so you can check a trimmed
 pixel by counting a known number of laser pulses.
+
+Dead time against code
+----------------------
+
+.. image:: datasheet_deadtime.png
+
+The lines are the model at each corner, with its parameters from that
+corner's block simulations, and the circles are the whole pixel, DAC and
+level_up shifters on transistors at codes 0, 16 and 31 (model bench, CI run
+under Characteristics, extracted pixel). The model bench writes each
+corner's parameters into ``model_parameters.txt`` and its curve into
+``model_curve.csv`` in the run folder.
+
+Saturating period and dead time
+-------------------------------
+
+The search measures the saturating period, which is longer than the dead
+time of an isolated photon by the trigger time, the time from re-arm to the
+next avalanche onset under continuous light. The trimmed dead time therefore
+lies that much below 40 ns. The model bench gives the trigger time at each
+corner (extracted pixel):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Saturating period less dead time
+     - 0.37 ns
+     - 0.83 ns
+     - 0.39 ns
+     - 0.02 ns
+
+At tt the calibrate and trim benches both settle at code 10, with a
+saturating period of 40.03 ns and a dead time of 39.67 ns.
+
+Supply and temperature
+----------------------
+
+A 100 mV step of VDD with a 1 ns edge in the middle of the hold-off ramp
+moves the dead time by 4.1 ps/mV at tt and 3.3 ps/mV at ss_cold
+(``supply_step`` bench, extracted pixel), 1.03% and 0.87% of the dead time
+for the step. The trimmed drift row takes the code that the model's search
+picks at 27 C and 3.3 V with each corner's process, and gives its dead time
+at the corner's own temperature and supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Code picked at 27 C, 3.3 V
+     - 10
+     - 11
+     - 11
+     - 9
+   * - Its dead time at the corner (model)
+     - 39.58 ns
+     - 38.58 ns
+     - 36.71 ns
+     - 40.52 ns
+   * - Drift from 40 ns
+     - 1.04%
+     - 3.55%
+     - 8.23%
+     - 1.31%
+
+Characteristics
+---------------
+
+Every figure comes from one run of ``.ci/run`` in a clean clone of commit
+fe41f19 (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
+column). Extracted means the drawn pixel with its extracted wiring
+capacitance, with the DAC and the level shifters as schematics, since they
+are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
+(ss_hot), ss at 3.0 V and -20 C (ss_cold), and ff at 3.6 V and -20 C
+(ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst (corner)
+     - View
+     - Bench
+   * - quench_time
+     - at most 1.5 ns
+     - 0.684 ns
+     - 0.927 ns (ss_hot)
+     - extracted
+     - quench
+   * - peak_current
+     - at most 3.5 mA
+     - 1.664 mA
+     - 1.698 mA (ff_cold)
+     - extracted
+     - quench
+   * - range_long (code 0)
+     - at least 60 ns
+     - 66.93 ns
+     - 64.27 ns (ss_cold)
+     - extracted
+     - deadtime
+   * - range_short (code 31)
+     - at most 25 ns
+     - 22.75 ns
+     - 23.56 ns (ss_hot)
+     - extracted
+     - deadtime
+   * - trimmed_deadtime
+     - 37.6 to 42.4 ns
+     - 39.16 to 40.37 ns, 8 mismatch samples
+     - 39.16 ns (tt)
+     - extracted
+     - calibrate
+   * - delay_spread
+     - at most 100 ps
+     - 6.4 to 14.9 ps, 5 samples
+     - 35.7 ps (ss_hot)
+     - extracted
+     - column
+   * - supply_current
+     - at most 100 uA
+     - 69.8 uA
+     - 69.8 uA (tt only)
+     - extracted pixel
+     - supply
+   * - model_agreement
+     - at most 5%
+     - 1.12%
+     - 1.57% (ff_cold)
+     - model against extracted
+     - model
+   * - function_typical, function_corners
+     - 0 counts
+     - 0
+     - 0 (every corner)
+     - extracted
+     - trim
+   * - logic_bench
+     - 0 failures
+     - 0
+     - 0
+     - model and RTL
+     - logic
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - 0
+     - RTL
+     - logic
+   * - flow_setup_slow, flow_hold_slow
+     - at least 0 ns
+     - 16.36 ns, 0.276 ns
+     - same
+     - routed logic
+     - flow
+   * - flow_setup_fast, flow_hold_fast
+     - at least 0 ns
+     - 18.49 ns, 0.117 ns
+     - same
+     - routed logic
+     - flow
+   * - flow_violations
+     - 0
+     - 0
+     - 0
+     - routed logic
+     - flow
+   * - trimmed_drift (stretch)
+     - at most 10%
+     - 1.04%
+     - 8.23% (ss_cold)
+     - model
+     - model
+   * - delay_spread_stretch (stretch)
+     - at most 60 ps
+     - 14.9 ps
+     - 35.7 ps (ss_hot)
+     - extracted
+     - column
+
+Quench
+------
+
+.. image:: datasheet_quench.png
+
+An isolated photon at tt (quench bench, extracted pixel). The avalanche
+current peaks near 1.7 mA as the anode rises, the sense inverter fires the
+quench, and the excess bias is below zero 0.68 ns after onset.
+
+Spread over the eight positions
+-------------------------------
+
+.. image:: datasheet_spread.png
+
+The photon-to-event delay of each of the eight pixels of a column, from the
+run's mean, for five mismatch samples at each corner (column bench, eight
+extracted pixels on their shared bus).
+
+Layout
+------
+
+.. image:: pixel_layout.png
+
+The pixel is 32.0 um along the column and 34.85 um along the row
+(1115.2 um2), and eight pixels abut into a column. Its DRC is clean and its
+LVS matches (``signoff run signoff/pixel.toml``).
+
+The curves are drawn by ``doc/plot_datasheet.py`` from the run folders of a
+whole ``signoff run`` (``make plots``), and the layout by
+``doc/plot_layout.py`` (``make picture``).

@@ -263,3 +263,41 @@ Drawn pixel: timer stubs too close
    short, so it was lengthened to the Metal2 area and came within 0.125 um of
    the hbias stub from the xtm gate at the same x. tp now runs on the track
    next to the PMOS row.
+
+Model bench: timer fit bent by unsettled currents
+   The first timer deck stepped the bench hold-off current 20 ns before each
+   photon. hbias and the timer mirror take about 80 ns to settle within 0.1%
+   after a rising step and longer after a falling one, so the dead times did
+   not lie on a line in 1/I. The deck now steps the current up through 1.3,
+   1.8, 3.2 and 4.4 uA with 100 ns before each photon, then down to 2.4 uA
+   with 130 ns before the saturating light, and the fit's residuals are below
+   0.11 ns (extracted pixel, model bench, four corners).
+
+Model bench: avalanche missed at ff_cold
+   At ff_cold the pixel fires 0.022 ns after its re-arm under saturating
+   light, less than the 50 ps photon pulse of the model's Icarus top, which
+   then missed the avalanche and ran to its cycle limit. The top now waits for
+   the avalanche as well as the photon.
+
+Model bench: planted DAC fault stopped the bench
+   With the DAC's bit 4 drawn at half width, the DAC current at code 17 still
+   moved by 0.088 LSB in the last 20 ns of its step, and the bench stopped on
+   its own settling check. A stopped bench gives no figure, so the fault was
+   not caught by model_agreement. The settling is now a figure,
+   ``model.dac_settle_lsb``, held by the project's row dac_settled to
+   0.05 LSB, and the bench goes on to the comparison. With the fault it gives
+   error_pct of 14.5% at tt and 14.9% at ff_cold (``signoff sim
+   signoff/gannet_quench.toml model --corner tt,ff_cold`` on a patched copy).
+
+Planted pixel fault: a slip that the pixel tolerates
+   The first choice of pixel fault swapped the widths of the sense inverter
+   (NMOS 2 um, PMOS 4 um) in the schematic and the layout. The trip rose to
+   1.53 V, still 0.59 V below the balance, and every row was met: quench
+   0.75 ns at tt and 0.98 ns at ss_hot, no miss in the reset-photon sweep
+   (``signoff sim`` of quench and reset_photon on a patched copy, extracted
+   pixel). The sense NMOS drawn with width and length swapped gave 4.8 ns of
+   quench at ss_hot on the schematic, and a width of 0.4 um for 4 um also
+   moved the trip far enough, but neither fits the drawn floor plan, so the
+   layout script stops. The planted fault is the interlock inverter on the
+   quench gate sized the wrong way round, which fits, matches in LVS, and
+   gives 1.5 to 2.3 ns of quench and reset overlap at the four corners.

@@ -75,7 +75,8 @@ def quench_transient(spec, out):
 def column_delays(log):
     """Delays of the eight positions from the column bench's printed table, in ns."""
     delays = {}
-    for index, delay in re.findall(rf"^(\d)\s+({NUMBER})\s+{NUMBER}$", log.read_text(), re.M):
+    # ngspice prints the transient's time beside the vectors: index, time, delays, widths
+    for index, delay in re.findall(rf"^(\d)[ \t]+{NUMBER}[ \t]+({NUMBER})[ \t]+{NUMBER}[ \t]*$", log.read_text(), re.M):
         delays[int(index)] = float(delay) * 1e9
     if sorted(delays) != list(range(8)):
         raise SystemExit(f"{log}: no table of eight delays")

@@ -24,7 +24,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit ae62b23 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. An earlier run of 4a7ec72 gave the same figures. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. There is no model yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit fe41f19 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
@@ -37,10 +37,14 @@ Every figure below comes from one run of `.ci/run` (which calls `make check`) in
 | supply_current | at most 100 uA | 69.8 uA | tt | extracted pixel | same, supply |
 | function_typical | 0 counts | 0 | tt | extracted pixel | same, trim |
 | function_corners | 0 counts | 0 at every corner | all four | extracted pixel | same, trim |
-| model_agreement | at most 5% | not built | | | |
-| logic_bench, logic_reset | 0 | not built as benches of the configuration | | | |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0 ns, 0 violations | not built | | | |
-| trimmed_drift (stretch) | at most 10% | not built (model) | | | |
+| model_agreement | at most 5% | 1.57% | ff_cold | model against the extracted pixel | same, model |
+| logic_bench | 0 checks | 0 | once | model and RTL in Icarus | same, logic |
+| logic_reset | 0 outputs | 0 | once | RTL in Icarus | same, logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.36 ns, 0.276 ns | slow Liberty, 5% derate | routed trim logic | same, flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 18.49 ns, 0.117 ns | fast Liberty, 5% derate | routed trim logic | same, flow |
+| flow_violations | 0 | 0 | | routed trim logic | same, flow |
+| trimmed_drift (stretch) | at most 10% | 8.23% (code 11 chosen at 27 C and 3.3 V) | ss_cold | model | same, model |
+| dac_settled (own) | at most 0.05 LSB | 0.009 LSB | ff_cold | schematic DAC on the extracted pixel | same, model |
 | delay_spread_stretch (stretch) | at most 60 ps | 35.7 ps | ss_hot | extracted pixels | same, column |
 | quench_reset_overlap (own) | 0 ps | 0 ps at every corner | all four | extracted pixel | same, quench |
 | supply_step_shift (own, stretch) | at most 2% | 1.03% | tt (0.87% at ss_cold) | extracted pixel | same, supply_step |
@@ -50,7 +54,7 @@ Every figure below comes from one run of `.ci/run` (which calls `make check`) in
 | balance_margin (own) | at least 0.4 V | 0.850 V | ff_cold | extracted pixel | same |
 | pixel_quench_time (own) | at most 1.5 ns | 0.928 ns | ss_hot | extracted pixel alone | `signoff run signoff/pixel.toml` |
 
-The trim bench at the other corners, on the same run: the search picks code 11 at ss_hot (38.52 ns), 9 at ss_cold (39.62 ns) and 9 at ff_cold (40.52 ns), and counts all 32 laser pulses everywhere. `signoff/gannet_quench.toml` ends in SIGNOFF OPEN because the rows of the model, the logic bench and the flow are not built, `signoff/pixel.toml` and `signoff/pixel_cases.toml` end in SIGNOFF PASS. What is still open, with its reason, is in `signoff/pending`, which `make check` prints at its end.
+The trim bench at the other corners, on the same run: the search picks code 11 at ss_hot (38.52 ns), 9 at ss_cold (39.62 ns) and 9 at ff_cold (40.52 ns), and counts all 32 laser pulses everywhere. `signoff/gannet_quench.toml`, `signoff/pixel.toml` and `signoff/pixel_cases.toml` each end in SIGNOFF PASS, and the four planted faults of `signoff/gannet_quench.toml` and the one of `signoff/pixel.toml` are caught. What is still open, with its reason, is in `signoff/pending`, which `make check` prints at its end.
 
 ## Set-up
 
@@ -146,7 +150,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
 
-The whole `.ci/run` in a clean clone of ae62b23, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 107.3 CPU-minutes of user time and 0.7 of system time (108.0 in all, against the 150 that a 2-core CI machine allows) and 23.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28 and the eight calibrate runs 8.5.
+The whole `.ci/run` in a clean clone of fe41f19, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 118.0 CPU-minutes of user time and 1.0 of system time (119.0 in all, against the 150 that a 2-core CI machine allows) and 26.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28, the eight calibrate runs 8.5, the four model runs 4.2 and the flow 2.2, and the planted faults took 138 s of the wall time.
 
 Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The attempts that led there are in `doc/failures.rst`.
 
