@@ -24,7 +24,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit fe41f19 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit fe41f19 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. A second run of 27c49bc, which changed only documents and the plotting script, gave the same figures in 118.5 CPU-minutes. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
