@@ -449,6 +449,14 @@ The pixel is 32.0 um along the column and 34.85 um along the row
 (1115.2 um2), and eight pixels abut into a column. Its DRC is clean and its
 LVS matches (``signoff run signoff/pixel.toml``).
 
+.. image:: holdoff_dac_layout.png
+
+The hold-off DAC is 209.64 um wide and 106.02 um high (22226 um2), about 20
+times the pixel's area, most of it the 54 degeneration resistors of 0.5 um
+by 390 um. Its DRC is clean, its LVS matches, and its smallest step between
+adjacent codes is 0.80 to 0.84 of the mean step over the corners, extracted
+(``signoff run signoff/holdoff_dac.toml``).
+
 The curves are drawn by ``doc/plot_datasheet.py`` from the run folders of a
 whole ``signoff run`` (``make plots``), and the layout by
 ``doc/plot_layout.py`` (``make picture``).

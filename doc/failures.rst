@@ -301,3 +301,18 @@ Planted pixel fault: a slip that the pixel tolerates
    layout script stops. The planted fault is the interlock inverter on the
    quench gate sized the wrong way round, which fits, matches in LVS, and
    gives 1.5 to 2.3 ns of quench and reset overlap at the four corners.
+
+Drawn DAC: codes disturbed through the reference
+   In the first drawing of the DAC, the iref track lay between the dbit and
+   obit tracks of the drain channel, and the cascodes stood among the
+   pull-ups and charge-return dummies. The switching dbit and obit nets
+   coupled about 17 fF into iref, and each code change kicked iref by up to
+   0.25 V and the mirror gate by 10 to 17 mV. The gate then settles through
+   the 1 uA reference with a time constant of about 100 ns, longer than a
+   code step of the dac_steps bench. On the extracted DAC alone at tt, the
+   step from code 15 to code 16 was -0.01 LSB, and the step of bit 1 ranged
+   from 1.4 to 2.9 LSB. The cascodes now sit side by side, the iref track
+   lies at the top of the drain channel beside iout, and the gate bar runs
+   along the source side of the mirror row. iref carries 9.4 fF of wiring,
+   at most 1.9 fF of it to any one net, and the smallest step is 0.80 LSB or
+   more over the three corners.

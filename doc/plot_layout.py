@@ -7,6 +7,8 @@ import pya
 
 GDS = globals().get("gds", "build/gds/pixel.gds")
 PNG = globals().get("png", "doc/pixel_layout.png")
+WIDTH = int(globals().get("width", 900))
+HEIGHT = int(globals().get("height", 1000))
 
 # Layers shown
 SHOWN = ["1/0", "5/0", "31/0", "128/0", "6/0", "8/0", "19/0", "10/0",
@@ -35,4 +37,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 print("drawing %s into %s" % (GDS, PNG))
-view.save_image(PNG, 900, 1000)
+view.save_image(PNG, WIDTH, HEIGHT)

@@ -65,7 +65,7 @@ make          # builds the trim logic and runs every bench at the typical corner
 make check    # runs the project's own tests, signoff on every configuration, and prints signoff/pending
 ```
 
-`make plots` draws the datasheet's curves from the run folders of a whole `signoff run` (it installs matplotlib into `build/venv`), and `make picture` draws the layout.
+`make plots` draws the datasheet's curves from the run folders of a whole `signoff run` (it installs matplotlib into `build/venv`), and `make picture` draws the layouts.
 
 `signoff` is the project's sign-off tool and is required. A run is signed off only when its last line reads `SIGNOFF PASS`; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -130,10 +130,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | interlock inverter on the quench gate sized the wrong way round, in the schematic and the layout | `interlock_inverted.patch` | `signoff/gannet_quench.toml` | quench_reset_overlap |
 | search keeps a trial bit at exactly 128 | `keep_at_target.patch` | `signoff/gannet_quench.toml` | logic_bench |
 | hold net's Metal4 riser left out | `hold_riser.patch` | `signoff/pixel.toml` | LVS |
+| DAC bit 4 drawn with the width of bit 3, in the schematic only | `dac_msb_half.patch` | `signoff/holdoff_dac.toml` | LVS |
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, which are Python scripts around decks, and `logic` and `flow`, which are Python scripts around Icarus and the OpenROAD flow. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run under Results.
+Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, which are Python scripts around decks, and `logic` and `flow`, which are Python scripts around Icarus and the OpenROAD flow. The CPU time is one core's user time for one run at tt, measured with `/usr/bin/time` around `signoff sim` on the commit of the CI run under Results (for dac_steps, on the commit that added it).
 
 | Bench | Contents | Runs in CI | CPU time a run |
 |---|---|---|---|
@@ -149,6 +150,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 | flow | stock OpenROAD flow of trim_search, OpenSTA at the slow and fast corners | once | 2.2 min |
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
+| dac_steps (`signoff/holdoff_dac.toml`) | the drawn DAC alone at every code, with DRC, LVS, extraction and a planted schematic fault | 3 corners | 0.17 min |
 
 The whole `.ci/run` in a clean clone of fe41f19, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 118.0 CPU-minutes of user time and 1.0 of system time (119.0 in all, against the 150 that a 2-core CI machine allows) and 26.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28, the eight calibrate runs 8.5, the four model runs 4.2 and the flow 2.2, and the planted faults took 138 s of the wall time.
 
@@ -203,6 +205,50 @@ Each device is placed by its instance name from the table of sizes (`DEVICES`) a
 | Planted fault (hold riser left out) | caught by LVS |
 
 The wiring figures of single nets add every capacitance on the net in the extracted netlist that the run writes (`build/signoff/pixel/netlists/pixel.spice`), to vss and to other nets. The schematic carries no estimated wire loads, since the extraction gives the real ones. The one-shot resistor is drawn as three stripes of 21.51 um with two bends (`b=2`), which the kit's model counts as the same 66 um of body.
+
+## Hold-off DAC layout
+
+The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 209.64 um wide and 106.02 um high (22226 um2), about 20 times the pixel's area. Most of it is the degeneration resistors, whose 54 units of 0.5 um by 390 um hold 10530 um2 of resistor body alone, so one DAC a pixel does not fit under the pixel's column pitch.
+
+![Hold-off DAC layout](doc/holdoff_dac_layout.png)
+
+The resistor array lies at the bottom, between two vss rails over their substrate taps. Each unit is five rppd stripes of 78 um in series, joined on Metal1 at alternate ends, so that its vdd end is at the bottom and its source end at the top. The units of the seven groups are interleaved symmetrically about the centre of the array, and two dummy stripes tied to vdd close each end. Above the array, the source channel holds one Metal3 track for each group's source net. The mirror row follows on its vdd rail: the reference and the six other groups side by side, each group drawn as fingers of one unit (0.5 um by 3 um), with a dummy of two fingers tied to vdd at each end of the row. One poly bar joins every finger's gate along the source side of the row, and each group's sources and drains are joined on Metal1 with one stub into each channel. The drain channel leads to the upper row, which holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail.
+
+| Port | Layer | Runs |
+|---|---|---|
+| vdd | Metal1 rails over the well taps and a Metal2 bus over the resistors' vdd ends, strapped on Metal4 at the left end | across the cell |
+| vss | Metal1 rails over the substrate taps, strapped on Metal4 at the right end | across the cell |
+| iref, iout, b0 to b4 | Metal3 tracks of the drain channel | inside the cell |
+
+Keep the gate and iref tracks at the ends of the drain channel, beside quiet tracks, if you change the floor plan. Every charge that couples into either net settles through the 1 uA reference with a time constant of about 100 ns, which the code steps of the benches do not wait for (see "Drawn DAC: codes disturbed through the reference" in Design failures).
+
+The resistors lie on the substrate, so their third terminal extracts as vss, where the schematic has vdd. LVS does not compare that terminal, and the kit's rppd model uses it only for the body's capacitance.
+
+`signoff run signoff/holdoff_dac.toml` checks the DAC alone on the extracted layout at tt, ss_hot and ff_cold. Its one row holds the smallest current step between adjacent codes to at least half the mean step from code 0 to code 31 (`benches/dac_steps.sp`). The codes come from {vdd} sources through 1 kohm and 5 fF with 100 ps edges, the reference from 1 uA with 1 Gohm and 50 fF, and iout drives a copy of the pixel's hbias diode. As in the model bench, the even codes come first and then the odd codes, 100 ns each, so that bit 0 switches only once.
+
+| Figure (extracted, `signoff run signoff/holdoff_dac.toml`) | Value |
+|---|---|
+| DRC | no violation |
+| LVS | matches the 36 devices and 9 ports of the schematic |
+| Area | 22226 um2 |
+| Wiring capacitance | 3045 fF in all, 73 fF on gate, 9.4 fF on iref, 12.8 fF on iout |
+| Smallest step between adjacent codes | 0.84 LSB at tt, 0.80 at ss_hot, 0.83 at ff_cold |
+| Largest step | 1.30 LSB |
+| iout at code 0 and code 31, tt | 1.302 uA and 4.396 uA |
+| Planted fault (bit 4 group at the width of bit 3) | caught by LVS |
+
+The schematic alone misses this row, with 0.47 LSB at tt between codes 15 and 16 (`signoff sim signoff/holdoff_dac.toml dac_steps --corner tt --schematic`). Each of its groups is one device of the group's width, so the narrow 0.5 um unit of bit 0 and the 8 um group of bit 4 differ in their current per width. The layout draws every unit as a finger of 0.5 um, which gives the weights that the units stand for.
+
+The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. With a copy that gives holdoff_dac its layout and `parasitics = "c"`, the whole circuit works as before at tt:
+
+| Bench at tt, extracted pixel | Schematic DAC | Drawn DAC, extracted |
+|---|---|---|
+| deadtime, code 0 | 66.93 ns | 66.74 ns |
+| deadtime, code 31 | 22.75 ns | 22.86 ns |
+| quench, quench time | 0.684 ns | 0.684 ns |
+| Run time of deadtime and quench (two runs side by side) | 16 s and 19 s | 33 s and 42 s |
+
+The drawn DAC about doubles the time of a whole-circuit run, so it is not yet in the models configuration (`signoff/pending` gives the reason).
 
 ## Design notes
 
