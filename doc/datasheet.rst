@@ -133,7 +133,7 @@ trim_search (1.2 V logic, synchronous to ``clk`` except where noted):
    * - start
      - input
      - 1
-     - a rising edge starts the search, also during a search (asynchronous, synchronised inside)
+     - a rising edge starts the search in every state, also during a search or in count mode (asynchronous, synchronised inside)
    * - event
      - input
      - 1
@@ -228,7 +228,9 @@ To trim a pixel:
    edge.
 
 A host write during a search ends the search and leaves ``done`` low. A
-``start`` during a search begins it again from code 16. Count mode
+``start`` begins a search from code 16 in every state, also during a search
+or in count mode, and it wins over a host write on the same clock edge, so a
+search always follows a start. Count mode
 (``count_en`` high) counts events for as many clock cycles as ``count_en``
 was seen high, and leaves the code as it is, so you can check a trimmed
 pixel by counting a known number of laser pulses.
@@ -451,7 +453,7 @@ LVS matches (``signoff run signoff/pixel.toml``).
 
 .. image:: holdoff_dac_layout.png
 
-The hold-off DAC is 209.64 um wide and 106.02 um high (22226 um2), about 20
+The hold-off DAC is 209.64 um wide and 106.17 um high (22257 um2), about 20
 times the pixel's area, most of it the 54 degeneration resistors of 0.5 um
 by 390 um. Its DRC is clean, its LVS matches, and its smallest step between
 adjacent codes is 0.80 to 0.84 of the mean step over the corners, extracted

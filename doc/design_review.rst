@@ -3,8 +3,9 @@ Design review
 
 The plan of gannet-quench was reviewed before design work by reviewers who
 had no part in it, working concrete cases by hand at the worst corners. A
-second review of the plan added cases C1 and C2, and the review of the first
-cut, run whole in a clean clone, added R1 to R6. The table keeps each failing
+second review of the plan added cases C1 and C2, the review of the first
+cut, run whole in a clean clone, added R1 to R6, and the review of the changes
+made after it added H1 to H3. The table keeps each failing
 case, its severity, the fix in the design, and the test or run that covers
 it, with the status of that test in the current build. Every status below is
 on the drawn pixel with its extracted wiring capacitance, in the CI run given
@@ -187,13 +188,45 @@ in the README, unless it names another run.
      - None needed for the 6% row.
      - The trim bench prints the period excess, 0.36 ns at tt, and the
        calibrate bench prints the period at the chosen code.
+   * - H1
+     - A start edge while count mode is on was dropped. ``done`` stayed high
+       from the previous search and the code kept its old value, so a host
+       that waits for ``done`` read a stale trim as a new one.
+     - medium
+     - A start edge begins a search from code 16 in every state.
+     - ``logic`` bench, case "start in count mode", and ``logic_bench``.
+       Met.
+   * - H2
+     - A host write on the clock edge where the synchronised start rises
+       took the start, so no search ran and ``done`` stayed low. The host
+       cannot avoid that edge, because start is asynchronous.
+     - low
+     - A start edge wins over a write on the same clock edge.
+     - ``logic`` bench, case "start beside a host write". Met.
+   * - H3
+     - A host write on the cycle in which count mode opens or closes its
+       gate stalled the state machine, so the gate was one cycle short or
+       long against the cycles that ``count_en`` was seen high.
+     - low
+     - A host write changes only the code and ``done``, and ends a search.
+       Count mode keeps stepping.
+     - ``logic`` bench, cases "host write as the count gate opens" and
+       "host write as the count gate closes". Met.
 
 Changes to the plan
 -------------------
 
 The design departs from the plan in the points below. The review of the
-first cut read the first three. The last three came after it and have not had
-a review outside the design, which the pending list keeps open.
+first cut read the first three. The last three, with the trim logic's host
+interface, had a review of their own, which worked the timer and the
+interlock at ss_hot, ff_cold and two skewed crossings (fast NMOS at 85 C and
+3.0 V, slow NMOS at -20 C and 3.6 V), compared the quench, dead time and
+column delays with reltol 1e-5, xtrtol 1 and a 0.1 ns step cap, and ran the
+host sequences in Icarus. It found H1 to H3 and no fault in the circuits.
+With the tight settings the quench time moved by 16 ps and the column delays
+by 1 to 3 ps at ss_hot. The trim bench was not run at the tight settings.
+Those review runs were made on copies of the benches with probes added and
+are not kept in the project.
 
 .. list-table::
    :header-rows: 1

@@ -316,3 +316,35 @@ Drawn DAC: codes disturbed through the reference
    along the source side of the mirror row. iref carries 9.4 fF of wiring,
    at most 1.9 fF of it to any one net, and the smallest step is 0.80 LSB or
    more over the three corners.
+
+Trim logic: a start lost in count mode or beside a host write
+   The host interface gave a write priority over every other step and
+   acted on a start only in idle or in a search. In Icarus, a start during
+   count mode left ``done`` high and the old code in force, a write on the
+   clock edge where the synchronised start rose took the start so that no
+   search ran, and a write on the cycle in which count mode opened or closed
+   its gate held the state machine for a cycle, which left the gate one cycle
+   short or long. A start now begins a search in every state and wins over a
+   write on the same edge, and a write changes only the code and ``done``
+   and ends a search, while count mode keeps stepping. The logic bench holds
+   each of the four sequences.
+
+DAC schematic: one wide device a group
+   Each mirror group of the DAC's schematic was one device of the group's
+   total width, while the layout draws every unit as a finger of 0.5 um. A
+   wide device carries more current per width than the 0.5 um unit of bit 0,
+   so on the schematic the step from code 15 to code 16 was 0.47 of the mean
+   step at tt (``dac_steps`` bench, ``--schematic``). Each group now has as
+   many fingers as units (``ng``), which keeps its area and so its mismatch,
+   and the schematic's smallest step is 0.97 of the mean step or more at
+   tt, ss_hot and ff_cold.
+
+Drawn DAC: resistor bodies on the substrate
+   The first drawing laid the degeneration resistors on the substrate,
+   between two vss rails, so their bodies were on vss where the schematic
+   had vdd. With the bodies on vss in the schematic, a 100 mV supply step in
+   mid-ramp moved the dead time by 1.60% at tt and 1.97% at ss_cold, against
+   1.04% and 0.88% with the bodies on vdd (``supply_step`` bench, schematic
+   DAC, extracted pixel), because the step reached the mirror sources through
+   the bodies' capacitance. The array now lies in the n-well of the mirror
+   row between two vdd rails, and the bodies extract as vdd.

@@ -416,16 +416,18 @@ class Dac:
         self.width = snap(max(mirror, ResistorArray.width()) + 2 * EDGE)
         width = self.width
 
-        # resistor array between two vss rails
-        top = self.rail("vss", MARGIN, 0, width)
+        # resistor array between two vdd rails
+        # The array lies in the n-well of the mirror row, so that the resistors'
+        # bodies follow vdd. Over the substrate, a supply step reached the mirror
+        # sources through the bodies and moved the dead time about twice as far.
+        top = self.rail("vdd", MARGIN + 0.15, 0, width)
         array_x = snap((width - ResistorArray.width()) / 2)
         self.array = ResistorArray(self.drawing, array_x, snap(top + ARRAY_SPACE + 0.61))
         top = self.array.base + self.array.length + 0.61 + ARRAY_SPACE
-        top = self.rail("vss", top, 0, width)
+        top = self.rail("vdd", top, 0, width)
         top = self.channel("S", top)
 
         # mirror row on its vdd rail
-        well_bottom = top
         top = self.rail("vdd", top, 0, width)
         self.mirror_base = top + MIRROR_CLEAR
         x = snap((width - mirror) / 2)
@@ -433,7 +435,7 @@ class Dac:
             self.devices[name] = Device(self.drawing, name, x, self.mirror_base, clear=MIRROR_CLEAR)
             x += Device.extent(name) + MIRROR_SPACE
         mirror_top = self.mirror_base + UNIT_MOS_W + DRAIN_BAR[1]
-        self.drawing.box("nwell", 0, well_bottom - 0.6, width, self.mirror_base + UNIT_MOS_W + 1.0)
+        self.drawing.box("nwell", 0, 0, width, self.mirror_base + UNIT_MOS_W + 1.0)
         top = self.channel("D", mirror_top)
 
         # upper row, facing down, under its split rail

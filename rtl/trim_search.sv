@@ -142,118 +142,123 @@ module trim_search (
       code       <= '0;
       done       <= 1'b0;
       count      <= '0;
-    end else if (host_we) begin
-      // A host write ends any search and puts its code in force at once.
-      code  <= host_code;
-      done  <= 1'b0;
-      if (searching) begin
+    end else begin
+      // A host write puts its code in force in every state. It ends a search, while count
+      // mode keeps stepping so that its gate still follows count_en.
+      if (host_we) begin
+        code <= host_code;
+        done <= 1'b0;
+      end
+
+      // A start edge begins a search from the first trial in every state, and wins over a
+      // write on the same edge, because start is not synchronous to the host.
+      if (start_rise) begin
+        code       <= 5'b10000;
+        bit_index  <= 3'd4;
+        final_pass <= 1'b0;
+        done       <= 1'b0;
+        gate       <= 1'b0;
+        clear      <= 1'b1;
+        timer      <= 7'(SETTLE_CYCLES - 1);
+        state      <= SETTLE;
+      end else if (host_we && searching) begin
         gate  <= 1'b0;
         clear <= 1'b1;
         state <= IDLE;
-      end
-    end else if (start_rise && (state == IDLE || searching)) begin
-      // A start during a search begins it again from the first trial.
-      code       <= 5'b10000;
-      bit_index  <= 3'd4;
-      final_pass <= 1'b0;
-      done       <= 1'b0;
-      gate       <= 1'b0;
-      clear      <= 1'b1;
-      timer      <= 7'(SETTLE_CYCLES - 1);
-      state      <= SETTLE;
-    end else begin
-      case (state)
-        IDLE: begin
-          if (counting) begin
-            clear <= 1'b0;
-            state <= COUNT_ARM;
+      end else begin
+        case (state)
+          IDLE: begin
+            if (counting) begin
+              clear <= 1'b0;
+              state <= COUNT_ARM;
+            end
           end
-        end
 
-        // Release the clear one cycle ahead of the gate so that the two never change together.
-        SETTLE: begin
-          if (timer == 7'd1)
-            clear <= 1'b0;
-          if (timer == 7'd0) begin
-            gate  <= 1'b1;
-            timer <= 7'(WINDOW_CYCLES - 1);
-            state <= WINDOW;
-          end else begin
-            timer <= timer - 7'd1;
-          end
-        end
-
-        WINDOW: begin
-          if (timer == 7'd0) begin
-            gate  <= 1'b0;
-            timer <= 7'(READ_CYCLES - 1);
-            state <= READ;
-          end else begin
-            timer <= timer - 7'd1;
-          end
-        end
-
-        READ: begin
-          if (timer != 7'd0) begin
-            timer <= timer - 7'd1;
-          end else begin
-            count <= window_count;
-            clear <= 1'b1;
-            timer <= 7'(SETTLE_CYCLES - 1);
-            state <= SETTLE;
-
-            if (final_pass) begin
-              // keep c or c + 1, c on a tie
-              code  <= (distance(upper_count) < distance(lower_count)) ? lower_code + 5'd1 : lower_code;
-              done  <= 1'b1;
-              state <= IDLE;
-            end else if (bit_index != 3'd0) begin
-              code      <= next_trial;
-              bit_index <= bit_index - 3'd1;
+          // Release the clear one cycle ahead of the gate so that the two never change together.
+          SETTLE: begin
+            if (timer == 7'd1)
+              clear <= 1'b0;
+            if (timer == 7'd0) begin
+              gate  <= 1'b1;
+              timer <= 7'(WINDOW_CYCLES - 1);
+              state <= WINDOW;
             end else begin
-              // The fifth window measured c when bit 0 was kept, else c + 1.
-              held_count <= window_count;
-              held_upper <= !keep_bit;
-              final_pass <= 1'b1;
-              if (keep_bit && code == 5'd31) begin
+              timer <= timer - 7'd1;
+            end
+          end
+
+          WINDOW: begin
+            if (timer == 7'd0) begin
+              gate  <= 1'b0;
+              timer <= 7'(READ_CYCLES - 1);
+              state <= READ;
+            end else begin
+              timer <= timer - 7'd1;
+            end
+          end
+
+          READ: begin
+            if (timer != 7'd0) begin
+              timer <= timer - 7'd1;
+            end else begin
+              count <= window_count;
+              clear <= 1'b1;
+              timer <= 7'(SETTLE_CYCLES - 1);
+              state <= SETTLE;
+
+              if (final_pass) begin
+                // keep c or c + 1, c on a tie
+                code  <= (distance(upper_count) < distance(lower_count)) ? lower_code + 5'd1 : lower_code;
                 done  <= 1'b1;
                 state <= IDLE;
+              end else if (bit_index != 3'd0) begin
+                code      <= next_trial;
+                bit_index <= bit_index - 3'd1;
               end else begin
-                code <= keep_bit ? code + 5'd1 : trial_code;
+                // The fifth window measured c when bit 0 was kept, else c + 1.
+                held_count <= window_count;
+                held_upper <= !keep_bit;
+                final_pass <= 1'b1;
+                if (keep_bit && code == 5'd31) begin
+                  done  <= 1'b1;
+                  state <= IDLE;
+                end else begin
+                  code <= keep_bit ? code + 5'd1 : trial_code;
+                end
               end
             end
           end
-        end
 
-        COUNT_ARM: begin
-          gate  <= 1'b1;
-          state <= COUNT;
-        end
-
-        COUNT: begin
-          if (!counting_late) begin
-            gate  <= 1'b0;
-            timer <= 7'(READ_CYCLES - 1);
-            state <= COUNT_READ;
+          COUNT_ARM: begin
+            gate  <= 1'b1;
+            state <= COUNT;
           end
-        end
 
-        COUNT_READ: begin
-          if (timer != 7'd0) begin
-            timer <= timer - 7'd1;
-          end else begin
-            count <= window_count;
+          COUNT: begin
+            if (!counting_late) begin
+              gate  <= 1'b0;
+              timer <= 7'(READ_CYCLES - 1);
+              state <= COUNT_READ;
+            end
+          end
+
+          COUNT_READ: begin
+            if (timer != 7'd0) begin
+              timer <= timer - 7'd1;
+            end else begin
+              count <= window_count;
+              clear <= 1'b1;
+              state <= IDLE;
+            end
+          end
+
+          default: begin
+            gate  <= 1'b0;
             clear <= 1'b1;
             state <= IDLE;
           end
-        end
-
-        default: begin
-          gate  <= 1'b0;
-          clear <= 1'b1;
-          state <= IDLE;
-        end
-      endcase
+        endcase
+      end
     end
   end
 

@@ -512,6 +512,92 @@ module logic_tb;
                     outputs_text()));
   endtask
 
+  // start a search while count mode is on
+  task automatic start_in_count(input string name);
+    bit found;
+    mid_cycle();
+    count_en = 1'b1;
+    wait_for_state(COUNT, cycle, found);
+    if (!found) begin
+      check({name, " reached"}, 1'b0, "count mode not seen");
+      return;
+    end
+    run_search(name);
+    mid_cycle();
+    count_en = 1'b0;
+    wait_cycles(8);
+  endtask
+
+  // raise start so that its synchronised edge meets a host write on the same clock edge
+  task automatic start_with_write(input string name, input logic [4:0] value);
+    int earlier;
+    int chosen;
+    bit finished;
+    earlier = starts;
+    mid_cycle();
+    start = 1'b1;
+    wait (dut.start_rise === 1'b1);
+    @(negedge clk);
+    host_we   = 1'b1;
+    host_code = value;
+    @(negedge clk);
+    host_we = 1'b0;
+    check({name, " start"}, starts == earlier + 1 && code === 5'd16 && done === 1'b0,
+          $sformatf("%0d start edges seen, %s", starts - earlier, outputs_text()));
+    #7.0;
+    start = 1'b0;
+    if (starts != earlier + 1)
+      return;
+    follow_search(name, start_cycle, chosen, finished);
+    judge_code(name, chosen, finished);
+  endtask
+
+  // host write on the cycle in which count mode opens or closes its gate
+  task automatic count_gate_write(input string name, input logic [4:0] value, input bit closing);
+    int windows;
+    int gate_cycles;
+    bit written = 1'b0;
+    windows       = window_open.size();
+    enable_cycles = 0;
+    mid_cycle();
+    count_en = 1'b1;
+    fork
+      send_photons(60, 97.3);
+      begin
+        if (!closing) begin
+          wait_for_state(COUNT_ARM, cycle, written);
+          host_we   = 1'b1;
+          host_code = value;
+          @(negedge clk);
+          host_we = 1'b0;
+        end
+        wait_cycles(120);
+        mid_cycle();
+        count_en = 1'b0;
+        if (closing) begin
+          while (!written && dut.state === COUNT) begin
+            @(negedge clk);
+            written = dut.state === COUNT && dut.counting_late === 1'b0;
+          end
+          host_we   = written;
+          host_code = value;
+          @(negedge clk);
+          host_we = 1'b0;
+        end
+      end
+    join
+    wait_cycles(8);
+    if (!written || window_open.size() != windows + 1) begin
+      check(name, 1'b0, $sformatf("write made %0d, %0d gates opened, expected one", written,
+                                  window_open.size() - windows));
+      return;
+    end
+    gate_cycles = window_close[windows] - window_open[windows];
+    check(name, gate_cycles == enable_cycles && count === 9'(window_events[windows]) && code === value,
+          $sformatf("count_en seen on %0d edges, gate open %0d cycles, count %0d for %0d events, %s",
+                    enable_cycles, gate_cycles, count, window_events[windows], outputs_text()));
+  endtask
+
   // reset in one state
   // Inputs go low with rst_n so that the logic wakes idle, while the pixel keeps firing.
   task automatic reset_in(input string name, input logic [2:0] state);
@@ -632,6 +718,14 @@ module logic_tb;
     run_count("count 600 photons saturates", 600, 61.7);
     run_count("count 37 photons after saturation", 37, 97.3);
     count_with_write("host write in count mode", 5'd21);
+    count_gate_write("host write as the count gate opens", 5'd6, 1'b0);
+    count_gate_write("host write as the count gate closes", 5'd25, 1'b1);
+
+    $display("start in count mode and beside a host write");
+    set_light(1'b1);
+    set_model(4.2, 815.0);
+    start_in_count("start in count mode");
+    start_with_write("start beside a host write", 5'd7);
 
     $display("reset in every state");
     set_light(1'b1);

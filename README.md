@@ -89,12 +89,12 @@ Every port is synchronous to `clk` except `start`, `count_en` and `event`. `star
 
 | Port | Direction | Use |
 |---|---|---|
-| host_we | input | high on a `clk` edge puts `host_code` in force at that edge, lowers `done` and ends a search in progress; count mode goes on |
+| host_we | input | high on a `clk` edge puts `host_code` in force at that edge, lowers `done` and ends a search in progress; count mode goes on, and a `start` edge on the same clock edge wins |
 | host_code[4:0] | input | code of the host write |
 | code[4:0] | output | code in force, to the level_up shifters, and the read-back of the code |
 | count[8:0] | output | events of the last window or count-mode gate, saturating at 511 |
 | done | output | high once a search has ended, low from a `start` or a host write |
-| start | input | a rising edge starts the search from code 16, also during a search |
+| start | input | a rising edge starts the search from code 16 in every state, also during a search or in count mode |
 | count_en | input | events are counted while it is high |
 
 ### Model
@@ -116,7 +116,7 @@ The model's largest error is at code 0, where the straight line puts the DAC cur
 
 ### Logic bench and flow
 
-The logic bench (`benches/logic.py`) compiles two testbenches with Icarus. `tests/logic_tb.sv` runs trim_search around the model: searches over K and t_fixed spread by plus and minus 30%, each of which must land on a code whose window count is within one count as near 128 as that of the code nearest 40 ns, a step-by-step check of every window's count and trial decision (with one case built so that a window holds exactly 128 events), count mode up to saturation at 511, a host write during a search and while idle, a start before done, and a reset in every state. `tests/logic_reset_tb.sv` holds every input unknown during reset and fails on any output bit that is unknown after it. The RTL's own testbench (`tests/trim_search_tb.sv`, `make test-logic`) stays as it was, with its listed miss.
+The logic bench (`benches/logic.py`) compiles two testbenches with Icarus. `tests/logic_tb.sv` runs trim_search around the model: searches over K and t_fixed spread by plus and minus 30%, each of which must land on a code whose window count is within one count as near 128 as that of the code nearest 40 ns, a step-by-step check of every window's count and trial decision (with one case built so that a window holds exactly 128 events), count mode up to saturation at 511, a host write during a search, while idle and on the clock edges where count mode opens and closes its gate, a start before done, a start in count mode, a start whose synchronised edge meets a host write, and a reset in every state. `tests/logic_reset_tb.sv` holds every input unknown during reset and fails on any output bit that is unknown after it. The RTL's own testbench (`tests/trim_search_tb.sv`, `make test-logic`) stays as it was, with its listed miss.
 
 `flow/run.sh` runs the stock OpenROAD flow of `$FLOW_HOME` on `rtl/trim_search.sv` (platform ihp-sg13g2, `flow/config.mk`, `flow/constraint.sdc`) into a folder given to it: Yosys with read_slang, a 175 um square die, timing repaired at the slow and fast corners, and detailed routing. The SDC declares the 25 MHz `clk` and the event counter's own clock `event` at 20 ns (the shortest dead time), the two as asynchronous clock groups, and a 5% derate on cells and nets. The flow bench (`benches/flow.py`) runs it in its run folder, times the routed design with OpenSTA on one corner's Liberty at a time with the platform's extraction rules, and reads the violations left by the last pass of the detailed router.
 
@@ -208,21 +208,21 @@ The wiring figures of single nets add every capacitance on the net in the extrac
 
 ## Hold-off DAC layout
 
-The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 209.64 um wide and 106.02 um high (22226 um2), about 20 times the pixel's area. Most of it is the degeneration resistors, whose 54 units of 0.5 um by 390 um hold 10530 um2 of resistor body alone, so one DAC a pixel does not fit under the pixel's column pitch.
+The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 209.64 um wide and 106.17 um high (22257 um2), about 20 times the pixel's area. Most of it is the degeneration resistors, whose 54 units of 0.5 um by 390 um hold 10530 um2 of resistor body alone, so one DAC a pixel does not fit under the pixel's column pitch.
 
 ![Hold-off DAC layout](doc/holdoff_dac_layout.png)
 
-The resistor array lies at the bottom, between two vss rails over their substrate taps. Each unit is five rppd stripes of 78 um in series, joined on Metal1 at alternate ends, so that its vdd end is at the bottom and its source end at the top. The units of the seven groups are interleaved symmetrically about the centre of the array, and two dummy stripes tied to vdd close each end. Above the array, the source channel holds one Metal3 track for each group's source net. The mirror row follows on its vdd rail: the reference and the six other groups side by side, each group drawn as fingers of one unit (0.5 um by 3 um), with a dummy of two fingers tied to vdd at each end of the row. One poly bar joins every finger's gate along the source side of the row, and each group's sources and drains are joined on Metal1 with one stub into each channel. The drain channel leads to the upper row, which holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail.
+The resistor array lies at the bottom, between two vdd rails over their well taps, in the n-well that also holds the mirror row, so that the resistors' bodies follow vdd. Each unit is five rppd stripes of 78 um in series, joined on Metal1 at alternate ends, so that its vdd end is at the bottom and its source end at the top. The units of the seven groups are interleaved symmetrically about the centre of the array, and two dummy stripes tied to vdd close each end. Above the array, the source channel holds one Metal3 track for each group's source net. The mirror row follows on its vdd rail: the reference and the six other groups side by side, each group drawn as fingers of one unit (0.5 um by 3 um), with a dummy of two fingers tied to vdd at each end of the row. One poly bar joins every finger's gate along the source side of the row, and each group's sources and drains are joined on Metal1 with one stub into each channel. The drain channel leads to the upper row, which holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail.
 
 | Port | Layer | Runs |
 |---|---|---|
 | vdd | Metal1 rails over the well taps and a Metal2 bus over the resistors' vdd ends, strapped on Metal4 at the left end | across the cell |
-| vss | Metal1 rails over the substrate taps, strapped on Metal4 at the right end | across the cell |
+| vss | Metal1 rail over the substrate tap of the bit switches | right part of the upper row |
 | iref, iout, b0 to b4 | Metal3 tracks of the drain channel | inside the cell |
 
 Keep the gate and iref tracks at the ends of the drain channel, beside quiet tracks, if you change the floor plan. Every charge that couples into either net settles through the 1 uA reference with a time constant of about 100 ns, which the code steps of the benches do not wait for (see "Drawn DAC: codes disturbed through the reference" in Design failures).
 
-The resistors lie on the substrate, so their third terminal extracts as vss, where the schematic has vdd. LVS does not compare that terminal, and the kit's rppd model uses it only for the body's capacitance.
+The resistors' third terminal, their body, extracts as vdd, as in the schematic. LVS does not compare it, but the body capacitance matters: with the array on the substrate, a 100 mV supply step moved the dead time by 1.60% at tt and 1.97% at ss_cold instead of 1.04% and 0.88% (`supply_step` bench with the schematic's bodies on vss and on vdd, see "Drawn DAC: resistor bodies on the substrate" in Design failures).
 
 `signoff run signoff/holdoff_dac.toml` checks the DAC alone on the extracted layout at tt, ss_hot and ff_cold. Its one row holds the smallest current step between adjacent codes to at least half the mean step from code 0 to code 31 (`benches/dac_steps.sp`). The codes come from {vdd} sources through 1 kohm and 5 fF with 100 ps edges, the reference from 1 uA with 1 Gohm and 50 fF, and iout drives a copy of the pixel's hbias diode. As in the model bench, the even codes come first and then the odd codes, 100 ns each, so that bit 0 switches only once.
 
@@ -230,25 +230,25 @@ The resistors lie on the substrate, so their third terminal extracts as vss, whe
 |---|---|
 | DRC | no violation |
 | LVS | matches the 36 devices and 9 ports of the schematic |
-| Area | 22226 um2 |
-| Wiring capacitance | 3045 fF in all, 73 fF on gate, 9.4 fF on iref, 12.8 fF on iout |
+| Area | 22257 um2 |
+| Wiring capacitance | 3017 fF in all |
 | Smallest step between adjacent codes | 0.84 LSB at tt, 0.80 at ss_hot, 0.83 at ff_cold |
 | Largest step | 1.30 LSB |
 | iout at code 0 and code 31, tt | 1.302 uA and 4.396 uA |
 | Planted fault (bit 4 group at the width of bit 3) | caught by LVS |
 
-The schematic alone misses this row, with 0.47 LSB at tt between codes 15 and 16 (`signoff sim signoff/holdoff_dac.toml dac_steps --corner tt --schematic`). Each of its groups is one device of the group's width, so the narrow 0.5 um unit of bit 0 and the 8 um group of bit 4 differ in their current per width. The layout draws every unit as a finger of 0.5 um, which gives the weights that the units stand for.
+The schematic gives each group as many fingers (`ng`) as it has 0.5 um units, as drawn. Written as one wide device a group, it missed this row with 0.47 LSB at tt between codes 15 and 16, because a wide device carries more current per width than the 0.5 um unit of bit 0. With the fingers, the schematic gives 0.97 LSB or more at the three corners (`signoff sim signoff/holdoff_dac.toml dac_steps --corner tt,ss_hot,ff_cold --schematic`). The extracted DAC gives less, because charge coupled into the mirror gate at each code change settles over about 100 ns.
 
-The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. With a copy that gives holdoff_dac its layout and `parasitics = "c"`, the whole circuit works as before at tt:
+The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. With a copy that gives holdoff_dac its layout and `parasitics = "c"`, the whole circuit works as before at tt (`signoff sim CONFIG deadtime quench --corner tt`, on the commit of the CI run under Results):
 
 | Bench at tt, extracted pixel | Schematic DAC | Drawn DAC, extracted |
 |---|---|---|
-| deadtime, code 0 | 66.93 ns | 66.74 ns |
-| deadtime, code 31 | 22.75 ns | 22.86 ns |
+| deadtime, code 0 | 66.75 ns | 66.74 ns |
+| deadtime, code 31 | 22.88 ns | 22.86 ns |
 | quench, quench time | 0.684 ns | 0.684 ns |
-| Run time of deadtime and quench (two runs side by side) | 16 s and 19 s | 33 s and 42 s |
+| CPU time of both runs | 45 s | 76 s |
 
-The drawn DAC about doubles the time of a whole-circuit run, so it is not yet in the models configuration (`signoff/pending` gives the reason).
+The drawn DAC's 270 resistor stripes and 54 mirror fingers make a whole-circuit run about 1.7 times as long, so the DAC is not yet in the models configuration (`signoff/pending` gives the reason).
 
 ## Design notes
 
