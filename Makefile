@@ -17,17 +17,23 @@ build/rtl/trim_search_tb.vvp: rtl/trim_search.sv tests/trim_search_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Pixel and DAC layouts from their scripts, redrawn every time (GDS is never committed)
+# Pixel, DAC and level shifter layouts from their scripts, redrawn every time (GDS is never committed)
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pixel.py
 	$(KLAYOUT) -r layout/holdoff_dac.py
+	$(KLAYOUT) -r layout/level_up.py
+	$(KLAYOUT) -r layout/level_down.py
 
 # Pictures of the layouts for the documents
 picture: layout
 	$(KLAYOUT) -r doc/plot_layout.py
 	$(KLAYOUT) -rd gds=build/gds/holdoff_dac.gds -rd png=doc/holdoff_dac_layout.png \
 	  -rd width=900 -rd height=470 -r doc/plot_layout.py
+	$(KLAYOUT) -rd gds=build/gds/level_up.gds -rd png=doc/level_up_layout.png \
+	  -rd width=500 -rd height=460 -r doc/plot_layout.py
+	$(KLAYOUT) -rd gds=build/gds/level_down.gds -rd png=doc/level_down_layout.png \
+	  -rd width=500 -rd height=450 -r doc/plot_layout.py
 
 # Datasheet curves from the run folders of a whole signoff run (RUN), outside CI
 RUN := build/signoff/gannet_quench

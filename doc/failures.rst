@@ -348,3 +348,24 @@ Drawn DAC: resistor bodies on the substrate
    DAC, extracted pixel), because the step reached the mirror sources through
    the bodies' capacitance. The array now lies in the n-well of the mirror
    row between two vdd rails, and the bodies extract as vdd.
+
+Drawn shifters: thin PMOS stripes read twice
+   The layout scripts read a device's source and drain stripes from the
+   Metal1 of its PCell, taking them as source and drain in turn. The
+   thin-oxide PMOS PCell draws each stripe twice, so level_up's xmpi came out
+   with four stripes, and the script's own spacing check found ab and vddl on
+   one stripe. Stripes are now read by their distinct positions.
+
+Drawn shifters: short stubs grown into the other row
+   A Metal2 stub shorter than the Metal2 area was grown at both ends. In
+   level_up, the ab stub from the xmn2 gate contact then reached 0.48 um
+   above its track and ran 0.115 um beside the n2 stub from the xmp1 gate
+   contact, and the spacing check stopped. Short stubs now grow into their
+   own row, and n2 and n1 run on the two tracks nearest the PMOS row.
+
+Shifter bench: fixed levels under the supply ramp
+   The first run of the shifter bench stopped with "timestep too small" at
+   1.7 ns on the source that held the DAC switch's iout at 1 V while vdd was
+   still ramping (schematic, ss_hot). The iout level and the charge-return
+   dummy's gate now follow the supply ramp, and the 1.6 uA of bit current,
+   which does not load b4, was left out.

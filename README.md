@@ -151,6 +151,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
 | dac_steps (`signoff/holdoff_dac.toml`) | the drawn DAC alone at every code, with DRC, LVS, extraction and a planted schematic fault | 3 corners | 0.17 min |
+| shifter_delay (`signoff/shifters.toml`) | both drawn level shifters alone, level_up into the DAC's bit-4 input and level_down on a 3 ns bus event, with DRC, LVS and extraction | 3 corners | 0.02 min |
 
 The whole `.ci/run` in a clean clone of fe41f19, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 118.0 CPU-minutes of user time and 1.0 of system time (119.0 in all, against the 150 that a 2-core CI machine allows) and 26.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28, the eight calibrate runs 8.5, the four model runs 4.2 and the flow 2.2, and the planted faults took 138 s of the wall time.
 
@@ -249,6 +250,60 @@ The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC'
 | CPU time of both runs | 45 s | 76 s |
 
 The drawn DAC's 270 resistor stripes and 54 mirror fingers make a whole-circuit run about 1.7 times as long, so the DAC is not yet in the models configuration (`signoff/pending` gives the reason).
+
+## Level shifter layouts
+
+The two level shifters are drawn by `layout/level_up.py` and `layout/level_down.py` in the same way as the pixel, and `make layout` writes `build/gds/level_up.gds` and `build/gds/level_down.gds`. level_up is 10.09 um wide and 9.24 um high (93.2 um2), and level_down is 8.17 um by 7.24 um (59.2 um2).
+
+![level_up layout](doc/level_up_layout.png) ![level_down layout](doc/level_down_layout.png)
+
+Each cell has an NMOS row on a vss rail along the bottom and a PMOS row under the top rail, facing each other across a gap in which the signal nets run on Metal3 tracks. Along the rows, each cell is split into a thin-oxide part and a thick-oxide part, and ThickGateOx covers the thick-oxide part from the bottom of the cell to the top and nothing else. The sg13_lv devices keep at least 0.27 um from its edge (TGO.b), and the sg13_hv devices lie inside it by at least the margins that their PCells draw (0.27 um for the NMOS, 0.62 um for the PMOS). The substrate tap under the vss rail is split at the oxide edge and ends 0.4 um from it on each side, because a tap across the edge breaks TGO.a. The thin-oxide gates are contacted over their source stripe, so that the contact keeps a wire pitch from the drain.
+
+In level_up, the input inverter is on the left and the pull-downs, the latch and the output buffer are on the right, with each pull-down drawn as two fingers of 2 um. Its two PMOS groups sit in wells of different nets, the vddl well on the left and the vdd well on the right, each under its own rail with its own tap, and the wells are 1.8 um apart (NW.b1). The vddl well is too narrow for the DRC deck to generate an n-buried layer under it, and its tap ends 0.7 um from the side that faces the vdd well, so that the tap's own buried layer keeps 2.2 um from the vdd well (NBL.d) and 3.2 um from the buried layer generated under it (NBL.c). These spacings set the cell's width.
+
+In level_down, the bus inverter and the keeper are on the left and the logic driver is on the right. Both PMOS devices are on vddl, so one well runs under the whole vddl rail across the oxide edge, with its tap in the thick-oxide part. The keeper is drawn with its drain stripe first, so that its drain (a) lies next to the bus inverter. No device uses vdd, which crosses the cell on Metal3 over the vddl rail, so that the level above can run it through.
+
+| Port | level_up | level_down |
+|---|---|---|
+| a | Metal3 track in the gap, left part | Metal3 track in the gap, left part |
+| y | Metal3 track in the gap, right part | Metal3 track in the gap, right part |
+| vss | Metal1 rail along the bottom, end to end | Metal1 rail along the bottom, end to end |
+| vddl | Metal1 rail over the left well | Metal1 rail along the top, end to end |
+| vdd | Metal1 rail over the right well | Metal3 over the vddl rail, end to end, connected to nothing inside |
+
+After a change to `cells/level_up.sp` or `cells/level_down.sp`, edit the script's tables of sizes (`DEVICES`), zones (`ZONES`) and nets (`NETS`), then run `make layout` and `signoff extract signoff/shifters.toml`, which matches both layouts in seconds. As in the other scripts, a net's `at` is its Metal3 track in steps of 0.5 um from the middle of the gap. A net whose stubs start in the NMOS row must run on a lower track than a net whose stubs start in the PMOS row within a wire pitch of them, or the script stops on its spacing check.
+
+`signoff run signoff/shifters.toml` checks both cells alone on the extracted layouts at tt, ss_hot and ff_cold (`benches/shifter_delay.sp`). level_up is driven from a vddl source through 1 kohm with 100 ps edges into the inputs of the DAC's bit 4, the heaviest of the five: its switch, its pull-up and its 8 um by 1.1 um charge-return dummy, the 9.7 fF of the drawn DAC's b4 wiring, and 5 fF for the wire between the two cells. level_down receives a 3 ns event from a pixel's output inverter, fed through 1 kohm, through the pixel's transmission gate onto a bus of 70 fF, and drives a logic inverter and 10 fF. Each row holds the slower of the two edges to 2.5 ns, which is about 50% above the schematic's figure at ss_hot, its slowest corner.
+
+| Figure (extracted, `signoff run signoff/shifters.toml`) | level_up | level_down |
+|---|---|---|
+| DRC | no violation | no violation |
+| LVS | 8 devices and 5 ports match | 5 devices and 5 ports match |
+| Area | 93.2 um2 | 59.2 um2 |
+| Wiring capacitance | 9.0 fF in all, 3.5 fF of it on n1 | 5.3 fF in all |
+
+| Delay in ns (extracted, schematic in parentheses) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| level_up, rising | 0.29 (0.29) | 0.51 (0.51) | 0.19 (0.19) |
+| level_up, falling (row level_up_delay) | 1.18 (1.08) | 1.83 (1.67) | 0.81 (0.75) |
+| level_down, rising | 0.30 (0.30) | 0.49 (0.48) | 0.19 (0.19) |
+| level_down, falling (row level_down_delay) | 1.03 (1.04) | 1.62 (1.62) | 0.69 (0.70) |
+
+Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from `signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic`.
+
+The models configuration, `signoff/gannet_quench.toml`, simulates both drawn shifters with their extracted wiring capacitance. Against the same configuration with their schematics, the whole circuit gives the same figures at tt (`signoff sim signoff/gannet_quench.toml deadtime quench column supply --corner tt`, one simulation at a time):
+
+| Bench at tt, extracted pixel, schematic DAC | Schematic shifters | Drawn shifters, extracted |
+|---|---|---|
+| deadtime, code 0 and code 31 | 66.754 ns, 22.882 ns | 66.754 ns, 22.882 ns |
+| quench, quench time and peak current | 0.684 ns, 1.664 mA | 0.684 ns, 1.664 mA |
+| column, delay spread over 5 samples | 6.4 to 14.9 ps | 5.8 to 15.0 ps |
+| column, fastest delay | 1.321 to 1.325 ns | 1.325 to 1.331 ns |
+| column, narrowest event | 5.119 to 5.214 ns | 5.089 to 5.179 ns |
+| supply, current at 20 Mcounts/s | 69.77 uA | 69.78 uA |
+| CPU time of the four benches | 503.5 s | 527.6 s |
+
+The code reaches the DAC before each measurement, so the drawn level_up cannot move the dead times, and the quench bench measures at the anode, ahead of level_down. The column's event is about 30 ps narrower and 5 ps later through the drawn level_down, and the whole run takes 4.8% more CPU time, nearly all of it in the column bench (431 s against 454 s).
 
 ## Design notes
 
