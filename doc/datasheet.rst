@@ -453,11 +453,10 @@ LVS matches (``signoff run signoff/pixel.toml``).
 
 .. image:: holdoff_dac_layout.png
 
-The hold-off DAC is 209.64 um wide and 106.17 um high (22257 um2), about 20
-times the pixel's area, most of it the 54 degeneration resistors of 0.5 um
-by 390 um. Its DRC is clean, its LVS matches, and its smallest step between
-adjacent codes is 0.80 to 0.84 of the mean step over the corners, extracted
-(``signoff run signoff/holdoff_dac.toml``).
+The hold-off DAC is 75.75 um wide and 38.55 um high (2920.2 um2), about
+2.6 times the pixel's area. Its DRC is clean, its LVS matches, and its
+smallest step between adjacent codes is 0.64 to 0.68 of the mean step over
+the corners, extracted (``signoff run signoff/holdoff_dac.toml``).
 
 The curves are drawn by ``doc/plot_datasheet.py`` from the run folders of a
 whole ``signoff run`` (``make plots``), and the layout by

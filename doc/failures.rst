@@ -369,3 +369,34 @@ Shifter bench: fixed levels under the supply ramp
    still ramping (schematic, ss_hot). The iout level and the charge-return
    dummy's gate now follow the supply ramp, and the 1.6 uA of bit current,
    which does not load b4, was left out.
+
+Drawn DAC without resistors: row C stubs beside the upper row's
+   In the first drawing of three mirror rows, the layout script stopped on
+   its spacing check: a dbase stub from row C came within 0.16 um of a gate
+   stub that ran down from a charge-return dummy to the bottom of the upper
+   channel. Row C's stubs now step along their Metal1 bars to the spot
+   farthest from every upper-row stub that comes down as far as the mirror
+   tracks.
+
+Drawn DAC without resistors: output coupled to nets that step with vdd
+   With the first drawing in the whole circuit at tt, a 100 mV supply step
+   moved the dead time by 4.51%, against 1.01% with the schematic DAC
+   (``supply_step`` bench). Laying the upper channel in the n-well and
+   giving the upper row its own gate track cut the gate's wiring to vss
+   from 5.2 fF to 2.2 fF but left the figure at 4.66%. A deck with the DAC
+   alone at code 10 then compared the current over the 20 ns after the
+   step: 8.1% more than before it for the schematic, 8.0% for the extracted
+   devices without wiring, 15.9% for the extracted DAC, 15.5% without its
+   wiring on the gate, 15.6% without its wiring on iref, and 14.1% without
+   its wiring between the mirror drains. The cause was wiring between the
+   nets that the pixel holds still (iout and the obit of a bit that is on)
+   and nets that follow vdd (vdd, the bit lines of bits that are on, the
+   obit of a bit that is off): adjacent obit tracks, and bit and obit stubs
+   side by side, 38 fF in all. The mirror tracks now lie between vdd
+   shields over the n-well, the output tracks between vss shields over the
+   substrate, and the upper row's devices are 1.0 um apart. That coupling
+   is 13.6 fF, and the step moves the dead time by 2.67%, still over the
+   2% of the project's row. The shields cost the code steps: the smallest
+   step fell from 0.79 to 0.64 LSB (from code 15 to code 16, where bits 0
+   to 3 turn off), and the model bench's DAC settling from 0.0072 to 0.0556
+   LSB, over its 0.05 LSB. Both are open.

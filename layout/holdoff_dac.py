@@ -28,7 +28,7 @@ MIN_WIRE_AREA = 0.144
 WELL_OVER = 0.62
 
 # Frame (um)
-# x runs along the rows, y up from the resistor array. Every device row
+# x runs along the rows, y up from the bottom vdd rail. Every device row
 # keeps the pixel's clearances to its rail.
 EDGE = 0.65
 MARGIN = 0.40
@@ -36,43 +36,45 @@ RAIL = 1.0
 TAP = 0.78
 TAP_INSET = 1.25
 CLEAR = {"vss": 0.40, "vdd": 0.50}
-SLOT_SPACE = 0.30
 TRACK = 0.50
 CHANNEL_PAD = 0.60
 STRAP = 0.35
 
-# Resistor array
-# A unit of 390 um is five stripes in series, joined by Metal1 at alternate
-# ends, so that its vdd end lies at the bottom and its source end at the top.
-# The stripes are close enough for their salicide blocks to merge.
-UNIT_W = 0.5
-UNIT_L = 390.0
-SEGMENTS = 5
-STRIPE_PITCH = 0.76
-ARRAY_DUMMIES = 2
-ARRAY_SPACE = 1.0
-HEAD = 0.28
-
-# Mirror groups and their units
-GROUPS = [("ref", 10), ("base", 13), ("bit0", 1), ("bit1", 2), ("bit2", 4), ("bit3", 8), ("bit4", 16)]
+# Mirror units
 UNIT_MOS_W = 0.5
 UNIT_MOS_L = 3.0
+FINGER = UNIT_MOS_L + 0.38
 
-# Mirror row
-# One poly bar joins every group's gate on the source side of the row, so the
-# drains, which swing when a bit switches, stay away from it. Sources and
-# drains are each joined on Metal1, so a group needs one stub on each side.
+# Mirror rows
+# Each row is one diffusion of 18 fingers whose sources all go to vdd. A drain
+# stripe serves the two fingers beside it, so the groups are placed in pairs,
+# and the odd fingers (bit 0 and five of the base) close the rows at their
+# drain-stripe ends. Row C is row A turned about the centre of the array, and
+# row B is symmetric in itself except for its centre pair and its ends.
+# Rows: single at the left end, eight pairs, single at the right end.
+ROWS = {
+    "a": ("base", ["bit4", "base", "ref", "bit3", "bit2", "ref", "base", "bit4"], "base"),
+    "b": ("base", ["bit4", "bit3", "bit4", "ref", "bit1", "bit4", "bit3", "bit4"], "bit0"),
+    "c": ("base", ["bit4", "base", "ref", "bit2", "bit3", "ref", "base", "bit4"], "base"),
+}
+GROUPS = {"ref": 10, "base": 13, "bit0": 1, "bit1": 2, "bit2": 4, "bit3": 8, "bit4": 16}
+DRAIN_NET = {"ref": "gate", "base": "dbase"}
+DRAIN_NET.update({"bit%d" % bit: "dbit%d" % bit for bit in range(5)})
+
+# One poly bar joins a row's gates on its source side, so the drains, which
+# swing when a bit switches, stay away from it. Each drain stripe runs out to
+# a Metal1 bar on the drain side that carries its stub.
 MIRROR_SPACE = 1.2
 MIRROR_CLEAR = 1.25
 GATE_BAR = (-0.49, -0.18)
-SOURCE_BAR = (-0.95, -0.65)
 DRAIN_BAR = (0.25, 0.55)
+
+# Risers from the lower channel to the upper one, right of the rows
+RISER_SPACE = 0.8
+RISER_PITCH = 0.5
 
 # Devices: instance, PCell, total width, length, fingers
 DEVICES = {
-    # row ends, shorted to vdd so that LVS drops them
-    "dmy_left": ("pmosHV", 1.0, UNIT_MOS_L, 2),
-    "dmy_right": ("pmosHV", 1.0, UNIT_MOS_L, 2),
     # cascodes
     "xcref": ("pmosHV", 1.5, 0.5, 1),
     "xcbase": ("pmosHV", 1.95, 0.5, 1),
@@ -99,44 +101,60 @@ DEVICES = {
     "xsbit3": ("nmosHV", 0.5, 0.5, 1),
     "xsbit4": ("nmosHV", 0.5, 0.5, 1),
 }
-for group, units in GROUPS:
-    DEVICES["xm" + group] = ("pmosHV", units * UNIT_MOS_W, UNIT_MOS_L, units)
 
-MIRROR_ROW = ["dmy_left"] + ["xm" + group for group, _ in GROUPS] + ["dmy_right"]
+# row ends, shorted to vdd so that LVS drops them
+for row in ROWS:
+    for side in ("left", "right"):
+        DEVICES["dmy_%s_%s" % (row, side)] = ("pmosHV", UNIT_MOS_W, UNIT_MOS_L, 1)
 
-# Upper row, facing the mirror across the drain channel: the PMOS block
-# under a vdd rail, then the NMOS block under a vss rail
+# Upper row, facing the top mirror row across the upper channel: the PMOS
+# block under a vdd rail, then the NMOS block under a vss rail
 UPPER_P = (["xcref", "xcbase"] + ["xcbit%d" % bit for bit in range(5)]
            + [name + str(bit) for bit in range(5) for name in ("xpbit", "xkbit")])
 UPPER_N = ["xsbit%d" % bit for bit in range(5)]
+UPPER_SLOT = 1.0
 BLOCK_SPACE = 3.0
+UPPER_SPACE = 0.8
 
 # Nets
-# Pins are instance.terminal (d, g, s; 2 is a resistor group's source end).
-# Each net has one Metal3 track in the source channel (S) or in the drain
-# channel (D); the tracks are listed from the bottom up. The gate and iref
-# tracks lie at the ends of the drain channel, next to their own devices and
+# Pins are instance.terminal (d, g, s); the mirror rows add their drains and
+# gate contacts. Each net has one Metal3 track in each channel that it uses,
+# the lower channel (L) between rows A and B, and the upper channel (U)
+# between row C and the upper row, listed from the bottom up. The gate and
+# iref tracks lie at the ends of the channels, next to their own devices and
 # beside quiet tracks, because every charge coupled into them settles through
-# the 1 uA reference over about 100 ns.
+# the 1 uA reference over about 100 ns. The upper row's gate pins have a
+# track of their own (T) above iref.
 NETS = {
-    "vdd": "dmy_left.d dmy_left.g dmy_left.s dmy_right.d dmy_right.g dmy_right.s "
-           + " ".join("xpbit%d.s" % bit for bit in range(5)),
-    "gate": "xmref.d xmref.g xcref.s " + " ".join("xkbit%d.g" % bit for bit in range(5)),
+    "vdd": " ".join("dmy_%s_%s.%s" % (row, side, terminal) for row in ROWS
+                    for side in ("left", "right") for terminal in "dgs")
+           + " " + " ".join("xpbit%d.s" % bit for bit in range(5)),
+    "gate": "xcref.s " + " ".join("xkbit%d.g" % bit for bit in range(5)),
     "iref": "xcref.d xcref.g xcbase.g " + " ".join("xcbit%d.g" % bit for bit in range(5)),
-    "dbase": "xmbase.d xcbase.s",
+    "dbase": "xcbase.s",
     "iout": "xcbase.d " + " ".join("xsbit%d.s" % bit for bit in range(5)),
 }
 for bit in range(5):
-    NETS["dbit%d" % bit] = "xmbit%d.d xcbit%d.s" % (bit, bit)
+    NETS["dbit%d" % bit] = "xcbit%d.s" % bit
     NETS["obit%d" % bit] = "xcbit%d.d xsbit%d.d xpbit%d.d" % (bit, bit, bit)
     NETS["b%d" % bit] = "xsbit%d.g xpbit%d.g xkbit%d.d xkbit%d.s" % (bit, bit, bit, bit)
-for group, _ in GROUPS:
-    NETS["s" + group] = "xr%s.2 xm%s.s" % (group, group)
 
+# Shields
+# A vdd or vss entry is a shield track. On a supply step the mirror nets move
+# with vdd while iout and the obit of a bit that is on stay where the pixel
+# holds them, so the mirror tracks lie between vdd shields over the n-well and
+# the output tracks between vss shields over the substrate. Unshielded, the
+# extracted DAC gave 16% more current over the 20 ns after a 100 mV step at
+# code 10, against 8% for the schematic. The vdd shields also load each dbit
+# that turns off, which slows the code step from 15 to 16.
+MIRROR_NETS = ["gate", "dbase"] + ["dbit%d" % bit for bit in range(5)]
+MIRROR_TRACKS = ["gate", "dbase"] + [net for bit in range(5) for net in ("vdd", "dbit%d" % bit)]
+OUTPUT_TRACKS = ([net for bit in range(5) for net in ("vss", "obit%d" % bit)] + ["vss", "iout", "vss"]
+                 + ["b%d" % bit for bit in range(5)] + ["vdd", "iref"])
 TRACKS = {
-    "S": ["sref", "sbase"] + ["sbit%d" % bit for bit in range(5)],
-    "D": ["gate", "dbase"] + ["dbit%d" % bit for bit in range(5)] + ["obit%d" % bit for bit in range(5)]
-         + ["b%d" % bit for bit in range(5)] + ["iout", "iref"],
+    "L": MIRROR_TRACKS,
+    "U": MIRROR_TRACKS + ["vdd"] + OUTPUT_TRACKS,
+    "T": ["gate"],
 }
 RAILS = ("vdd", "vss")
 
@@ -147,17 +165,21 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def interleave():
-    # spread each group's units evenly over the array, mirrored about its centre
-    pairs = {group: units // 2 for group, units in GROUPS}
-    middle = [group for group, units in GROUPS if units % 2]
-    slots = sum(pairs.values())
-    order, placed = [], {group: 0 for group in pairs}
-    for slot in range(slots):
-        group = max(pairs, key=lambda name: (pairs[name] * (slot + 1) / slots - placed[name], pairs[name]))
-        placed[group] += 1
-        order.append(group)
-    return order + middle + order[::-1]
+def check_rows():
+    # count each group's fingers in the rows against the schematic
+    count = {group: 0 for group in GROUPS}
+    for left, pairs, right in ROWS.values():
+        count[left] += 1
+        count[right] += 1
+        for group in pairs:
+            count[group] += 2
+    wrong = ["%s %d of %d" % (group, count[group], units) for group, units in GROUPS.items()
+             if count[group] != units]
+    if wrong:
+        sys.exit("mirror rows hold the wrong fingers: " + ", ".join(wrong))
+    lengths = {len(pairs) for _, pairs, _ in ROWS.values()}
+    if len(lengths) != 1:
+        sys.exit("mirror rows differ in length")
 
 
 class Drawing:
@@ -214,8 +236,8 @@ class Device:
         drawing.place(cell, self.trans)
 
         # read stripes and gates from the PCell
-        stripes = sorted(drawing.cell_boxes(cell, "m1"), key=lambda shape: shape.left)
-        self.stripes = [("s" if i % 2 == 0 else "d", stripe.center().x) for i, stripe in enumerate(stripes)]
+        stripes = sorted({round(shape.center().x, 3) for shape in drawing.cell_boxes(cell, "m1")})
+        self.stripes = [("s" if i % 2 == 0 else "d", x) for i, x in enumerate(stripes)]
         self.gates = [gate.center().x for gate in sorted(drawing.cell_boxes(cell, "poly"),
                                                           key=lambda shape: shape.left)]
 
@@ -276,101 +298,66 @@ class Device:
                 # pad the via, long enough for the Metal1 area of a narrow device
                 self.local_box(drawing, "m1", x - 0.105, self.width - 0.43, x + 0.105, self.width, net)
 
-    def draw_bars(self, drawing, nets, source_x, drain_x):
-        # run sources down and drains up to their bars
-        width = self.width
-        ends = {}
-        for terminal, x in self.stripes:
-            net = nets[(self.name, terminal)]
-            if terminal == "s":
-                self.local_box(drawing, "m1", x - 0.08, SOURCE_BAR[1], x + 0.08, width, net)
-            else:
-                self.local_box(drawing, "m1", x - 0.08, 0, x + 0.08, width + DRAIN_BAR[0], net)
-            ends.setdefault(terminal, []).append(x)
 
-        # join each side on Metal1, out to the stub that was chosen for it
-        pins = {}
-        for terminal, (low, high), stub in (("s", SOURCE_BAR, source_x), ("d", DRAIN_BAR, drain_x)):
-            local_x = self.trans.inverted() * pya.DPoint(stub, 0)
-            left = min(min(ends[terminal]) - 0.08, local_x.x - 0.15)
-            right = max(max(ends[terminal]) + 0.08, local_x.x + 0.15)
-            if right - left < 0.6:
-                left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
-            y1, y2 = (low, high) if terminal == "s" else (width + low, width + high)
-            self.local_box(drawing, "m1", left, y1, right, y2, nets[(self.name, terminal)])
-            pins[terminal] = [self.point(local_x.x, (y1 + y2) / 2)]
-        self.pins.update(pins)
+class MirrorRow:
 
-
-class ResistorArray:
-
-    def __init__(self, drawing, x, base):
-        self.drawing = drawing
-        self.x = x
-        self.base = base
-        self.length = UNIT_L / SEGMENTS
-        self.cell = drawing.pcell("rppd", {"w": "%gu" % UNIT_W, "l": "%gu" % self.length, "b": "0"})
-        self.order = interleave()
-        self.count = len(self.order) * SEGMENTS + 2 * ARRAY_DUMMIES
-        self.pins = {}
-        for k in range(self.count):
-            drawing.place(self.cell, pya.DTrans(self.stripe_x(k), base))
+    def __init__(self, drawing, name, x, base, flipped):
+        left, pairs, right = ROWS[name]
+        self.groups = [left] + pairs + [right]
+        self.ng = 2 * len(pairs) + 2
+        self.left = x
+        self.trans = pya.DCplxTrans(1, 0, flipped, x, base)
+        params = {"w": "%gu" % (self.ng * UNIT_MOS_W), "l": "%gu" % UNIT_MOS_L, "ng": "%d" % self.ng}
+        cell = drawing.pcell("pmosHV", params)
+        drawing.place(cell, self.trans)
+        self.stripes = sorted({round(shape.center().x, 3) for shape in drawing.cell_boxes(cell, "m1")})
+        self.gates = sorted(gate.center().x for gate in drawing.cell_boxes(cell, "poly"))
 
     @staticmethod
-    def width():
-        units = sum(units for _, units in GROUPS)
-        return (units * SEGMENTS + 2 * ARRAY_DUMMIES - 1) * STRIPE_PITCH + UNIT_W
+    def extent():
+        _, pairs, _ = next(iter(ROWS.values()))
+        return 0.3 + (2 * len(pairs) + 2) * FINGER
 
-    def stripe_x(self, k):
-        return snap(self.x + k * STRIPE_PITCH)
+    def point(self, x, y):
+        point = self.trans * pya.DPoint(x, y)
+        return (point.x, point.y)
 
-    def head(self, k, end):
-        x = self.stripe_x(k) + UNIT_W / 2
-        y = self.base - HEAD if end == "bottom" else self.base + self.length + HEAD
-        return x, y
+    def local_box(self, drawing, layer, x1, y1, x2, y2, net=None):
+        a = self.point(x1, y1)
+        b = self.point(x2, y2)
+        return drawing.box(layer, a[0], a[1], b[0], b[1], net)
 
-    def head_box(self, k, end, net):
-        x, y = self.head(k, end)
-        return self.drawing.box("m1", x - 0.23, y - 0.15, x + 0.23, y + 0.15, net)
+    def drains(self):
+        # drain stripes from the left, with the net of each
+        return [(self.stripes[2 * k], DRAIN_NET[group]) for k, group in enumerate(self.groups)]
 
-    def join(self, a, b, end, net):
-        xa, y = self.head(a, end)
-        xb, _ = self.head(b, end)
-        self.drawing.box("m1", xa - 0.23, y - 0.15, xb + 0.23, y + 0.15, net)
+    def draw_sources(self, drawing):
+        for x in self.stripes[1::2]:
+            self.local_box(drawing, "m1", x - 0.08, -MIRROR_CLEAR - 0.1, x + 0.08, 0, "vdd")
 
-    def connect(self, via):
-        drawing = self.drawing
+    def draw_drain(self, drawing, x, stub_x, net):
+        # run the stripe out to its bar, which reaches the stub and keeps the Metal1 area
+        width = UNIT_MOS_W
+        local = stub_x - self.left
+        self.local_box(drawing, "m1", x - 0.08, 0, x + 0.08, width + DRAIN_BAR[0], net)
+        low, high = min(x - 0.08, local - 0.15), max(x + 0.08, local + 0.15)
+        if high - low < 0.6:
+            if x < MirrorRow.extent() / 2:
+                high = low + 0.6
+            else:
+                low = high - 0.6
+        self.local_box(drawing, "m1", low, width + DRAIN_BAR[0], high, width + DRAIN_BAR[1], net)
+        return self.point(local, width + (DRAIN_BAR[0] + DRAIN_BAR[1]) / 2)
 
-        # tie the dummies' heads together and to the vdd bus
-        last = self.count - 1
-        for first, second in ((0, 1), (last - 1, last)):
-            self.join(first, second, "bottom", "vdd")
-            self.join(first, second, "top", "vdd")
-            outer = first if first == 0 else second
-            x, low = self.head(outer, "bottom")
-            _, high = self.head(outer, "top")
-            drawing.box("m1", x - 0.08, low, x + 0.08, high, "vdd")
-            for k in (first, second):
-                via(1, *self.head(k, "bottom"))
-
-        # chain each unit's stripes, vdd at the bottom and its source on top
-        for unit, group in enumerate(self.order):
-            first = ARRAY_DUMMIES + unit * SEGMENTS
-            name = "unit%d" % unit
-            self.head_box(first, "bottom", "vdd")
-            via(1, *self.head(first, "bottom"))
-            for step in range(SEGMENTS - 1):
-                end = "top" if step % 2 == 0 else "bottom"
-                self.join(first + step, first + step + 1, end, "%s.%d" % (name, step))
-            last_stripe = first + SEGMENTS - 1
-            self.head_box(last_stripe, "top", "s" + group)
-            self.pins.setdefault("xr" + group, []).append(self.head(last_stripe, "top"))
-
-        # run the vdd bus over the bottom heads out to the left strap
-        _, y = self.head(0, "bottom")
-        x_end = self.stripe_x(last) + UNIT_W
-        drawing.box("m2", STRAP - 0.2, y - 0.2, x_end, y + 0.2, "vdd")
-        return y
+    def draw_gate_bar(self, drawing, contact_x):
+        # join every gate with one poly bar, contacted in the gap left of the row
+        local = contact_x - self.left
+        right = max(self.gates) + UNIT_MOS_L / 2
+        y = (GATE_BAR[0] + GATE_BAR[1]) / 2
+        self.local_box(drawing, "poly", local - 0.155, GATE_BAR[0], right, GATE_BAR[1])
+        self.local_box(drawing, "cont", local - 0.08, y - 0.08, local + 0.08, y + 0.08)
+        self.local_box(drawing, "m1", local - 0.155, y - 0.155, local + 0.155, y + 0.155, "gate")
+        return self.point(local, y)
 
 
 class Dac:
@@ -378,8 +365,11 @@ class Dac:
     def __init__(self):
         self.drawing = Drawing()
         self.devices = {}
+        self.rows = {}
         self.rails = []
         self.channels = {}
+        self.shields = []
+        self.pins = {}
         self.nets = self.terminal_nets()
 
     @staticmethod
@@ -390,6 +380,9 @@ class Dac:
                 name, terminal = pin.split(".")
                 nets[(name, terminal)] = net
         return nets
+
+    def add_pin(self, net, channel, terminal, x, y):
+        self.pins.setdefault(net, []).append((channel, terminal, x, y))
 
     def rail(self, net, bottom, left, right):
         drawing = self.drawing
@@ -407,62 +400,78 @@ class Dac:
     def channel(self, name, bottom):
         count = len(TRACKS[name])
         first = bottom + CHANNEL_PAD
-        self.channels[name] = {net: first + i * TRACK for i, net in enumerate(TRACKS[name])}
+        self.channels[name] = {}
+        for i, net in enumerate(TRACKS[name]):
+            if net in RAILS:
+                self.shields.append((net, first + i * TRACK))
+            else:
+                self.channels[name][net] = first + i * TRACK
         return first + (count - 1) * TRACK + CHANNEL_PAD
 
+    def mirror_row(self, name, base, flipped):
+        # one dummy finger at each end, then the row itself
+        x = EDGE
+        self.devices["dmy_%s_left" % name] = Device(self.drawing, "dmy_%s_left" % name, x, base,
+                                                     flipped, MIRROR_CLEAR)
+        x += Device.extent("dmy_%s_left" % name) + MIRROR_SPACE
+        self.rows[name] = MirrorRow(self.drawing, name, x, base, flipped)
+        x += MirrorRow.extent() + MIRROR_SPACE
+        self.devices["dmy_%s_right" % name] = Device(self.drawing, "dmy_%s_right" % name, x, base,
+                                                      flipped, MIRROR_CLEAR)
+        return x + Device.extent("dmy_%s_right" % name)
+
     def floorplan(self):
-        # size the frame on the longer of the array and the mirror row
-        mirror = sum(Device.extent(name) for name in MIRROR_ROW) + MIRROR_SPACE * (len(MIRROR_ROW) - 1)
-        self.width = snap(max(mirror, ResistorArray.width()) + 2 * EDGE)
+        check_rows()
+        dummy = Device.extent("dmy_a_left")
+        mirror_end = EDGE + 2 * (dummy + MIRROR_SPACE) + MirrorRow.extent()
+        self.riser_x = [snap(mirror_end + RISER_SPACE + i * RISER_PITCH) for i in range(len(MIRROR_NETS) - 1)]
+        self.width = snap(self.riser_x[-1] + RISER_SPACE + 0.1)
+        self.contact_x = EDGE + dummy + MIRROR_SPACE / 2
         width = self.width
 
-        # resistor array between two vdd rails
-        # The array lies in the n-well of the mirror row, so that the resistors'
-        # bodies follow vdd. Over the substrate, a supply step reached the mirror
-        # sources through the bodies and moved the dead time about twice as far.
+        # rows A and B facing each other across the lower channel
         top = self.rail("vdd", MARGIN + 0.15, 0, width)
-        array_x = snap((width - ResistorArray.width()) / 2)
-        self.array = ResistorArray(self.drawing, array_x, snap(top + ARRAY_SPACE + 0.61))
-        top = self.array.base + self.array.length + 0.61 + ARRAY_SPACE
-        top = self.rail("vdd", top, 0, width)
-        top = self.channel("S", top)
+        base = top + MIRROR_CLEAR
+        self.mirror_row("a", base, False)
+        top = self.channel("L", base + UNIT_MOS_W + DRAIN_BAR[1])
+        base = top + DRAIN_BAR[1] + UNIT_MOS_W
+        self.mirror_row("b", base, True)
 
-        # mirror row on its vdd rail
-        top = self.rail("vdd", top, 0, width)
-        self.mirror_base = top + MIRROR_CLEAR
-        x = snap((width - mirror) / 2)
-        for name in MIRROR_ROW:
-            self.devices[name] = Device(self.drawing, name, x, self.mirror_base, clear=MIRROR_CLEAR)
-            x += Device.extent(name) + MIRROR_SPACE
-        mirror_top = self.mirror_base + UNIT_MOS_W + DRAIN_BAR[1]
-        self.drawing.box("nwell", 0, 0, width, self.mirror_base + UNIT_MOS_W + 1.0)
-        top = self.channel("D", mirror_top)
+        # row C on the middle rail, facing the upper channel
+        top = self.rail("vdd", base + MIRROR_CLEAR, 0, width)
+        base = top + MIRROR_CLEAR
+        self.mirror_row("c", base, False)
+        top = self.channel("U", base + UNIT_MOS_W + DRAIN_BAR[1])
+        top = self.channel("T", top + TRACK - 2 * CHANNEL_PAD)
 
-        # upper row, facing down, under its split rail
+        # upper row, facing down, under its split rail, right of the gate riser
         tallest = max(Device.height(name) for name in UPPER_P + UPPER_N)
         base = top + 0.5 + tallest
-        x = EDGE
+        x = self.contact_x + UPPER_SPACE
         for name in UPPER_P:
             self.devices[name] = Device(self.drawing, name, x, base, True, CLEAR["vdd"])
-            x += Device.extent(name) + SLOT_SPACE
-        p_end = x - SLOT_SPACE
+            x += Device.extent(name) + UPPER_SLOT
+        p_end = x - UPPER_SLOT
         x = p_end + BLOCK_SPACE
         for name in UPPER_N:
             self.devices[name] = Device(self.drawing, name, x, base, True, CLEAR["vss"])
-            x += Device.extent(name) + SLOT_SPACE
+            x += Device.extent(name) + UPPER_SLOT
         rail_bottom = base + CLEAR["vdd"]
         split = p_end + 1.0
         self.rail("vdd", rail_bottom, 0, split)
         top = self.rail("vss", rail_bottom, split + 1.0, width)
+
+        # end the mirror rows' n-well between the mirror and output tracks
+        mirror_top = self.channels["U"][MIRROR_NETS[-1]] + 1.5 * TRACK
+        self.drawing.box("nwell", 0, 0, width, mirror_top)
         self.drawing.box("nwell", 0, base - tallest - WELL_OVER - 0.1, split, top + 0.6)
         self.height = snap(top + 0.7)
 
         drawing = self.drawing
         drawing.box("tgo", 0, 0, width, self.height)
         drawing.box("boundary", 0, 0, width, self.height)
-        print("resistor array: %d stripes of %.1f um, %.2f um wide"
-              % (self.array.count, self.array.length, ResistorArray.width()))
-        print("mirror row: %.2f um of %.2f" % (mirror, width))
+        print("mirror rows: 3 of %d fingers, %.2f um long; upper row %.2f um"
+              % (self.rows["a"].ng, MirrorRow.extent(), x - UPPER_SLOT - self.contact_x - UPPER_SPACE))
 
     def via(self, level, x, y):
         half = VIA / 2
@@ -502,36 +511,40 @@ class Dac:
         nets = self.nets
 
         # upper row and the row ends, as the pixel draws them
-        for name in UPPER_P + UPPER_N + ["dmy_left", "dmy_right"]:
-            device = self.devices[name]
+        for name, device in self.devices.items():
             device.draw_stripes(drawing, nets)
             device.draw_head(drawing, nets.get((name, "g")))
+            for terminal, points in device.pins.items():
+                net = nets.get((name, terminal))
+                for x, y in points:
+                    self.add_pin(net, "T" if net == "gate" else "U", terminal, x, y)
 
-        # mirror groups, each with one stub into each channel, the drain's
-        # nearest its cascode
-        ends = [x for points in self.array.pins.values() for x, _ in points]
-        upper = [x for name in UPPER_P + UPPER_N for points in self.devices[name].pins.values()
-                 for x, _ in points]
-        for group, _ in GROUPS:
-            device = self.devices["xm" + group]
-            centre = (device.left + device.right) / 2
-            source_x = self.clear_spot(device.left, device.right + 0.3, ends, centre)
-            drains = [device.point(x, 0)[0] for terminal, x in device.stripes if terminal == "d"]
-            cascode = self.devices["xc" + group]
-            drain_x = self.clear_spot(min(drains), max(drains), upper, (cascode.left + cascode.right) / 2)
-            device.draw_bars(drawing, nets, source_x, drain_x)
+        # mirror sources to their rails, gates to the bar contacts in the left gap
+        for name, row in self.rows.items():
+            row.draw_sources(drawing)
+            x, y = row.draw_gate_bar(drawing, self.contact_x)
+            self.add_pin("gate", "U" if name == "c" else "L", "g", x, y)
 
-        # join every group's gate with one poly bar, contacted left of the reference
-        base = self.mirror_base
-        first = self.devices[MIRROR_ROW[1]]
-        last = self.devices[MIRROR_ROW[-2]]
-        contact_x = first.left - MIRROR_SPACE / 2
-        right = last.point(max(last.gates) + UNIT_MOS_L / 2, 0)[0]
-        drawing.box("poly", contact_x - 0.155, base + GATE_BAR[0], right, base + GATE_BAR[1])
-        y = base + (GATE_BAR[0] + GATE_BAR[1]) / 2
-        drawing.box("cont", contact_x - 0.08, y - 0.08, contact_x + 0.08, y + 0.08)
-        drawing.box("m1", contact_x - 0.155, y - 0.155, contact_x + 0.155, y + 0.155, "gate")
-        first.pins["g"] = [(contact_x, y)]
+        # row A's stubs go straight up, row B's step aside by half a finger so
+        # that they pass row A's, and row C's find the room between the upper
+        # row's stubs that come down as far as the mirror tracks
+        upper = [x for name in UPPER_P + UPPER_N for terminal, points in self.devices[name].pins.items()
+                 if nets.get((name, terminal)) in MIRROR_NETS[1:] for x, _ in points]
+        for name, row in self.rows.items():
+            drains = row.drains()
+            for k, (x, net) in enumerate(drains):
+                inward = 1 if k < len(drains) / 2 else -1
+                if name == "a":
+                    stub = x
+                elif name == "b":
+                    stub = x + inward * FINGER / 2
+                else:
+                    low = max(x - FINGER / 2, 0.15)
+                    high = min(x + FINGER / 2, MirrorRow.extent() - 0.15)
+                    stub = self.clear_spot(row.left + low, row.left + high,
+                                           upper + [self.contact_x], row.left + x) - row.left
+                px, py = row.draw_drain(drawing, x, row.left + stub, net)
+                self.add_pin(net, "U" if name == "c" else "L", "d", px, py)
 
     def nearest_rail(self, net, x, y):
         return min((abs(centre - y), centre) for rail, centre, left, right in self.rails
@@ -540,19 +553,13 @@ class Dac:
     def route(self):
         drawing = self.drawing
         self.label_at = {}
-        for net, text in NETS.items():
-            pins = []
-            for pin in text.split():
-                name, terminal = pin.split(".")
-                if name.startswith("xr"):
-                    points = self.array.pins[name]
-                else:
-                    points = self.devices[name].pins[terminal]
-                pins += [(terminal, x, y) for x, y in points]
+        risers = dict(zip(MIRROR_NETS[1:], self.riser_x))
+        risers["gate"] = self.contact_x
+        for net, pins in self.pins.items():
 
             # take gates tied to a supply straight to its rail
             if net in RAILS:
-                for terminal, x, y in pins:
+                for channel, terminal, x, y in pins:
                     if terminal == "g":
                         rail = self.nearest_rail(net, x, y)
                         self.via(1, x, y)
@@ -560,15 +567,26 @@ class Dac:
                         self.wire("m2", x, y, x, rail, net)
                 continue
 
-            # draw stubs and a trunk in the net's channel
-            region = "S" if net in TRACKS["S"] else "D"
-            y = self.channels[region][net]
-            group = sorted((x, py) for terminal, x, py in pins)
-            for cluster in self.clusters(group):
-                self.stubs(cluster, y, net)
-            xs = [x for x, _ in group]
-            self.wire("m3", min(xs), y, max(xs), y, net)
-            self.label_at[net] = ("m3", (min(xs) + max(xs)) / 2, y)
+            # draw stubs and a trunk in each channel that the net uses
+            used = sorted({channel for channel, _, _, _ in pins})
+            for channel in used:
+                y = self.channels[channel][net]
+                group = sorted((x, py) for name, _, x, py in pins if name == channel)
+                for cluster in self.clusters(group):
+                    self.stubs(cluster, y, net)
+                xs = [x for x, _ in group]
+                if len(used) > 1:
+                    xs.append(risers[net])
+                self.wire("m3", min(xs), y, max(xs), y, net)
+                self.label_at[net] = ("m3", (min(xs) + max(xs)) / 2, y)
+
+            # join the channels on a Metal2 riser
+            if len(used) > 1:
+                x = risers[net]
+                ys = [self.channels[channel][net] for channel in used]
+                for y in ys:
+                    self.via(2, x, y)
+                self.wire("m2", x, min(ys), x, max(ys), net)
 
     @staticmethod
     def clusters(points):
@@ -592,22 +610,20 @@ class Dac:
             if high > low:
                 self.drawing.box("m2", a.left, low, b.right, high, net)
 
-    def straps(self, bus_y):
-        # join the rails of each supply on Metal4 at the cell ends
+    def straps(self):
+        # join the rails and shields of each supply on Metal4, vdd at the left end and vss at the right
         for net, x in (("vdd", STRAP), ("vss", self.width - STRAP)):
-            centres = [centre for rail, centre, left, right in self.rails
-                       if rail == net and left <= x <= right]
+            centres = [centre for rail, centre, left, right in self.rails if rail == net and left <= x <= right]
             for centre in centres:
                 for level in (1, 2, 3):
                     self.via(level, x, centre)
                 self.wire("m2", x, centre, x, centre, net)
                 self.wire("m3", x, centre, x, centre, net, along_x=False)
-            if net == "vdd":
-                for level in (2, 3):
-                    self.via(level, x, bus_y)
-                self.wire("m3", x, bus_y, x, bus_y, net, along_x=False)
-                centres.append(bus_y)
-            self.wire("m4", x, min(centres), x, max(centres), net)
+            shields = [y for shield, y in self.shields if shield == net]
+            for y in shields:
+                self.wire("m3", STRAP, y, self.width - STRAP, y, net)
+                self.via(3, x, y)
+            self.wire("m4", x, min(centres + shields), x, max(centres + shields), net)
 
     def label(self):
         for net in PORTS:
@@ -651,11 +667,10 @@ def main():
     dac = Dac()
     print("placing devices")
     dac.floorplan()
-    bus_y = dac.array.connect(dac.via)
     dac.draw_devices()
     print("drawing nets")
     dac.route()
-    dac.straps(bus_y)
+    dac.straps()
     dac.label()
     faults = dac.crowded()
     for fault in faults:

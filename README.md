@@ -16,7 +16,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
  |                      -> row and column pull-downs                           |
  +-----^-------------------------------------------------------|---------------+
        | hbias (1.3 to 4.4 uA)                                  | col bus, 8 pixels
- holdoff_dac (cascoded PMOS, rppd) <- iref 1 uA          level_down (3.3 V to 1.2 V)
+ holdoff_dac (cascoded PMOS) <- iref 1 uA                level_down (3.3 V to 1.2 V)
        ^ b4..b0 (3.3 V)                                         | event
  level_up x5 (1.2 V to 3.3 V)                                   v
        ^ code[4:0]  <------------------ trim_search (1.2 V, 25 MHz clk) <- start
@@ -209,47 +209,67 @@ The wiring figures of single nets add every capacitance on the net in the extrac
 
 ## Hold-off DAC layout
 
-The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 209.64 um wide and 106.17 um high (22257 um2), about 20 times the pixel's area. Most of it is the degeneration resistors, whose 54 units of 0.5 um by 390 um hold 10530 um2 of resistor body alone, so one DAC a pixel does not fit under the pixel's column pitch.
+The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 75.75 um wide and 38.55 um high (2920.2 um2), about 2.6 times the pixel's area. Every mirror group's source is on vdd, so the mirror units run their sources straight into the vdd rail beside their row.
 
 ![Hold-off DAC layout](doc/holdoff_dac_layout.png)
 
-The resistor array lies at the bottom, between two vdd rails over their well taps, in the n-well that also holds the mirror row, so that the resistors' bodies follow vdd. Each unit is five rppd stripes of 78 um in series, joined on Metal1 at alternate ends, so that its vdd end is at the bottom and its source end at the top. The units of the seven groups are interleaved symmetrically about the centre of the array, and two dummy stripes tied to vdd close each end. Above the array, the source channel holds one Metal3 track for each group's source net. The mirror row follows on its vdd rail: the reference and the six other groups side by side, each group drawn as fingers of one unit (0.5 um by 3 um), with a dummy of two fingers tied to vdd at each end of the row. One poly bar joins every finger's gate along the source side of the row, and each group's sources and drains are joined on Metal1 with one stub into each channel. The drain channel leads to the upper row, which holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail.
+The 54 mirror units (0.5 um by 3 um) lie in three rows of 18 fingers, and each row is one diffusion. A drain stripe serves the two fingers on either side of it, so the groups are placed in pairs of fingers and interleaved along the rows. Bit 0 and five of the base's thirteen units are single fingers, which close the rows at their drain-stripe ends. Row C holds row A's pairs in reverse order, so that the two rows together are symmetric about the centre of the array. Row B is symmetric in itself except for its centre pair and its ends. A dummy finger tied to vdd stands 1.2 um beyond each end of each row.
+
+| Row | Left end | Pairs, from the left | Right end |
+|---|---|---|---|
+| C (top) | base | bit4 base ref bit2 bit3 ref base bit4 | base |
+| B | base | bit4 bit3 bit4 ref bit1 bit4 bit3 bit4 | bit0 |
+| A (bottom) | base | bit4 base ref bit3 bit2 ref base bit4 | base |
+
+Rows A and B face each other across the lower channel, each with its poly gate bar along its vdd rail and its drains toward the channel. Row C sits on the middle rail, which it shares with row B, and faces the upper channel and the upper row. The upper row holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail. Each mirror net (gate, dbase, dbit0 to dbit4) has a Metal3 track in both channels. The gate tracks are joined by a Metal2 riser in the gap left of the rows, which also picks up the three gate bars. The other six mirror nets rise on Metal2 right of the rows. The upper row is 59 um long and fits above the mirror rows without folding.
+
+In both channels the mirror tracks lie between vdd shields over the n-well of the mirror rows. The obit and iout tracks lie between vss shields over the substrate. On a supply step the mirror nets follow vdd while iout and the obit of a bit that is on stay where the pixel holds them, so any coupling between the two groups puts charge into iout. The shields are strapped on Metal4, vdd at the left end and vss at the right.
 
 | Port | Layer | Runs |
 |---|---|---|
-| vdd | Metal1 rails over the well taps and a Metal2 bus over the resistors' vdd ends, strapped on Metal4 at the left end | across the cell |
-| vss | Metal1 rail over the substrate tap of the bit switches | right part of the upper row |
-| iref, iout, b0 to b4 | Metal3 tracks of the drain channel | inside the cell |
+| vdd | Metal1 rails over the well taps under rows A and B/C and over the upper PMOS, strapped with the vdd shields on Metal4 at the left end | across the cell |
+| vss | Metal1 rail over the substrate tap of the bit switches, strapped with the vss shields on Metal4 at the right end | right part of the upper row |
+| iref, iout, b0 to b4 | Metal3 tracks of the upper channel | inside the cell |
 
-Keep the gate and iref tracks at the ends of the drain channel, beside quiet tracks, if you change the floor plan. Every charge that couples into either net settles through the 1 uA reference with a time constant of about 100 ns, which the code steps of the benches do not wait for (see "Drawn DAC: codes disturbed through the reference" in Design failures).
+Keep the gate and iref tracks at the ends of their channels, beside quiet tracks, if you change the floor plan. Every charge that couples into either net settles through the 1 uA reference with a time constant of about 100 ns, which the code steps of the benches do not wait for (see "Drawn DAC: codes disturbed through the reference" in Design failures). iref carries 13.0 fF of wiring, 5.3 fF of it to the bit, obit and dbit nets and at most 0.67 fF to any one of them. The upper row's gate pins (xcref's source and the charge-return dummies' gates) have their own track above iref.
 
-The resistors' third terminal, their body, extracts as vdd, as in the schematic. LVS does not compare it, but the body capacitance matters: with the array on the substrate, a 100 mV supply step moved the dead time by 1.60% at tt and 1.97% at ss_cold instead of 1.04% and 0.88% (`supply_step` bench with the schematic's bodies on vss and on vdd, see "Drawn DAC: resistor bodies on the substrate" in Design failures).
+After a change to the mirror groups, edit `GROUPS` and the rows (`ROWS`). The script counts each group's fingers against `GROUPS` and stops if they differ. Then run `make layout` and `signoff extract signoff/holdoff_dac.toml`, which matches the layout in seconds. As in the other scripts, the script stops, and names the nets, when two wires of different nets come closer than their spacing.
 
 `signoff run signoff/holdoff_dac.toml` checks the DAC alone on the extracted layout at tt, ss_hot and ff_cold. Its one row holds the smallest current step between adjacent codes to at least half the mean step from code 0 to code 31 (`benches/dac_steps.sp`). The codes come from {vdd} sources through 1 kohm and 5 fF with 100 ps edges, the reference from 1 uA with 1 Gohm and 50 fF, and iout drives a copy of the pixel's hbias diode. As in the model bench, the even codes come first and then the odd codes, 100 ns each, so that bit 0 switches only once.
 
 | Figure (extracted, `signoff run signoff/holdoff_dac.toml`) | Value |
 |---|---|
 | DRC | no violation |
-| LVS | matches the 36 devices and 9 ports of the schematic |
-| Area | 22257 um2 |
-| Wiring capacitance | 3017 fF in all |
-| Smallest step between adjacent codes | 0.84 LSB at tt, 0.80 at ss_hot, 0.83 at ff_cold |
-| Largest step | 1.30 LSB |
-| iout at code 0 and code 31, tt | 1.302 uA and 4.396 uA |
+| LVS | 29 devices and 9 ports match |
+| Area | 2920.2 um2 |
+| Wiring capacitance | 433.5 fF in all |
+| Smallest step between adjacent codes | 0.65 LSB at tt, 0.68 at ss_hot, 0.64 at ff_cold, each from code 15 to code 16 |
+| Largest step | 1.32 LSB |
+| iout at code 0 and code 31, tt | 1.302 uA and 4.432 uA |
 | Planted fault (bit 4 group at the width of bit 3) | caught by LVS |
 
-The schematic gives each group as many fingers (`ng`) as it has 0.5 um units, as drawn. Written as one wide device a group, it missed this row with 0.47 LSB at tt between codes 15 and 16, because a wide device carries more current per width than the 0.5 um unit of bit 0. With the fingers, the schematic gives 0.97 LSB or more at the three corners (`signoff sim signoff/holdoff_dac.toml dac_steps --corner tt,ss_hot,ff_cold --schematic`). The extracted DAC gives less, because charge coupled into the mirror gate at each code change settles over about 100 ns.
+The schematic gives each group as many fingers (`ng`) as it has 0.5 um units, as drawn, because a single wide device carries more current per width than the 0.5 um unit of bit 0. The smallest step is the one where bits 0 to 3 turn off together. In a first drawing without shields, whose dbit tracks lay side by side and rose together, the smallest step was 0.79 to 0.85 LSB (from code 29). With the shields, each of those dbit nodes must charge its own tracks against vdd from its own mirror current, which most likely explains the lower figure.
 
-The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. With a copy that gives holdoff_dac its layout and `parasitics = "c"`, the whole circuit works as before at tt (`signoff sim CONFIG deadtime quench --corner tt`, on the commit of the CI run under Results):
+The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. A copy of it under `build/` gives holdoff_dac its layout and `parasitics = "c"`, as the pixel has. The table compares both at tt (`signoff sim CONFIG deadtime quench supply_step --corner tt` and `signoff sim CONFIG model --corner tt`, each under `/usr/bin/time -v`, on a machine shared with other runs).
 
-| Bench at tt, extracted pixel | Schematic DAC | Drawn DAC, extracted |
+| Bench at tt, extracted pixel and shifters | Schematic DAC | Drawn DAC, extracted |
 |---|---|---|
-| deadtime, code 0 | 66.75 ns | 66.74 ns |
-| deadtime, code 31 | 22.88 ns | 22.86 ns |
-| quench, quench time | 0.684 ns | 0.684 ns |
-| CPU time of both runs | 45 s | 76 s |
+| deadtime, code 0 and code 31 | 66.744 ns, 22.887 ns | 66.737 ns, 22.865 ns |
+| quench, quench time, peak current and reset overlap | 0.684 ns, 1.664 mA, 0 ps | 0.684 ns, 1.664 mA, 0 ps |
+| supply_step, dead time at code 10 with no step | 39.858 ns | 39.852 ns |
+| supply_step, after a 100 mV rise and after a 100 mV drop | 39.574 ns, 40.259 ns | 39.089 ns, 40.916 ns |
+| supply_step, larger shift (row supply_step_shift, at most 2%) | 1.01% | 2.67% |
+| CPU time of the three benches | 46.4 s | 86.2 s |
+| model, LSB current and base units | 0.10006 uA, 13.008 | 0.10059 uA, 12.956 |
+| model, K and t_fixed | 810.28 ns, 4.589 ns | 806.02 ns, 4.589 ns |
+| model, transistor dead time at codes 0, 16 and 31 | 66.744, 32.548, 22.883 ns | 66.736, 32.528, 22.857 ns |
+| model, model dead time at codes 0, 16 and 31 | 66.880, 32.521, 23.000 ns | 66.802, 32.425, 22.925 ns |
+| model, worst error of the model (row model_agreement) | 0.51% | 0.32% |
+| model, DAC current still moving (row dac_settled, at most 0.05 LSB) | 0.0072 LSB | 0.0556 LSB |
+| model, trim code, trimmed dead time and drift | 10, 39.806 ns, 0.485% | 10, 39.700 ns, 0.75% |
+| CPU time of the model bench | 57.9 s | 78.2 s |
 
-The drawn DAC's 270 resistor stripes and 54 mirror fingers make a whole-circuit run about 1.7 times as long, so the DAC is not yet in the models configuration (`signoff/pending` gives the reason).
+The other model figures (charge 81.076 fC, trigger 0.361 ns, quench 0.683 ns, path 1.355 ns, event width 5.269 ns, saturated period 38.817 ns) come from the pixel and are the same with both DACs. With the drawn DAC the dead times move by 0.03 ns or less, but the DAC misses two of the project's own rows: a 100 mV supply step moves the dead time by 2.67%, and the DAC current still moves by 0.056 LSB in the last 20 ns of a code step. Its 54 extracted mirror fingers, 6 dummies and their wiring also make the whole-circuit benches take about 1.4 to 1.9 times the CPU time. So the DAC is not yet in the models configuration (`signoff/pending` gives the reason).
 
 ## Level shifter layouts
 
