@@ -228,6 +228,25 @@ by 1 to 3 ps at ss_hot. The trim bench was not run at the tight settings.
 Those review runs were made on copies of the benches with probes added and
 are not kept in the project.
 
+The last change, the DAC without degeneration, had a review of its own on
+the schematic DAC beside a copy of the one with resistors, at tt, ss_cold,
+ss_hot and ff_cold. Over 80 mismatch copies of each DAC at tt, the sigma of
+the step from code 15 to code 16 rose from 0.140 to 0.195 of the mean step
+and that of the code 0 current from 1.10% to 1.51%, with no negative step.
+The RTL's search, replayed on every copy's currents with K from 0.75 to 1.3
+of its tt value, never chose a code more than 47 ps further from 40 ns than
+the best code, and its worst trimmed dead time was 3.50% from 40 ns. The
+worst copy moved 0.73% from 27 C to either end of the temperature range,
+against 0.29% with the resistors. The output keeps 0.57 V of compliance at
+code 31 and 3.0 V, a code change settles to 0.05 of a step within 191 ns,
+less than the 320 ns that the logic waits, and the dead-time jitter from
+the DAC and the pixel's mirror is about 58 ps rms at tt against 56 ps (an
+estimate from ``.noise``). The review found no fault in the circuit. Its
+runs are not kept in the project. Without degeneration a threshold
+gradient reaches the current undamped (about 0.14 of a step for 1 mV
+across the MSB group), so the drawn mirror interleaves its groups over
+three rows. The kit's models cannot show a gradient.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -265,3 +284,11 @@ are not kept in the project.
        and loosened, it halves the Newton iterations, and the cap keeps the
        solver from stopping where the threshold stage snaps (Design
        failures, CI time).
+   * - The DAC has no source degeneration, and each mirror group is written
+       as fingers of its 0.5 um units.
+     - Drawn, the degeneration resistors (0.5 um by 390 um a unit, about
+       21 mV at the unit current) took 10,500 um2 of a 22,000 um2 cell,
+       twenty times the pixel, and cut the threshold part of the mirror
+       mismatch by only 15 to 20%. Without them the mismatch of the steps is
+       1.39 times larger, which the trim absorbs, and every row of the whole
+       circuit is met as before.
