@@ -26,7 +26,9 @@ blight light 0 v = max(max(v(sat), v(photon)), v(laser))
 xspad cathode anode light record spad
 
 * logic inputs from 1.2 V sources through 1 kohm, 100 ps edges
-vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 19.9n 40n)
+* Give the clock 1 ns edges. Each edge is a solver breakpoint, after which the step
+* restarts at a tenth of the edge time, so 100 ps edges cost some 14 time points each.
+vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 19n 40n)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddl})
 rrst rst_src rst_n 1k
@@ -56,6 +58,11 @@ xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
 crow rowline 0 30f
 ccol colline 0 30f
 
+* Take a charge tolerance of 20 fC instead of 10 fC. Most of the rejected steps fail the
+* truncation test on charges under that floor, and the dead time moves by 15 ps at most.
+* Keep the step cap at 0.25 ns: with this tolerance and a 0.35 ns cap the solver stopped
+* at the timer's expiry at ff_cold.
+.options chgtol=2e-14
 .tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(xspad.aval)
 

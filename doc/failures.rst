@@ -94,8 +94,8 @@ Trim bench far over its CPU budget
    About 600 time points a saturating cycle are spread over some 25 logic
    nodes that switch in turn, and every point evaluates about 180 devices.
    Grouping the DAC's units per bit cut the DAC from 113 to 36 devices and
-   the quench bench by 30%. The attempts that followed are the next five
-   entries.
+   the quench bench by 30%. The attempts that followed are the entries
+   below.
 
 CI time, attempt 1: looser reltol
    On the schematic quench bench at tt (1.6 us, 13 saturating cycles) the kit's PSP
@@ -152,6 +152,50 @@ CI time, attempt 6: a clock with two breakpoints a cycle
    less at tt, and at every corner the search never finished. The clock
    stays a pulse with 100 ps edges, and a trim run stays at 17.3
    CPU-minutes.
+
+CI time, attempt 7: the trim deck's own tolerances
+   A saturating cycle at code 16 (33 ns at tt) took 331 accepted time
+   points, and 19% of all steps were rejected. About 110 points fall in the
+   first 3 ns after the onset, 40 where the one-shot ends and the event
+   crosses the receiver, and 60 at the expiry and reset. The timer ramp
+   between them runs at the 0.25 ns cap. Each clock edge added about 14
+   points, because the step restarts at a tenth of the 100 ps edge after
+   the breakpoint and the 1 kohm and 5 fF input then settle in 5 ps. The
+   rejected steps failed the truncation test on charges below the 10 fC
+   floor of chgtol: abstol 1e-9 and vntol 1e-4 changed nothing, and chgtol
+   1e-12 left 1% of the steps rejected. The co-simulation costs no time
+   points of its own, because the input bridges set no breakpoints, the
+   count and done stay digital, and the code bridges switch six times a run.
+
+   The trim deck now runs with chgtol 2e-14 and clock edges of 1 ns. A
+   cycle then takes 271 points, and a trim run needs 16% fewer Newton
+   iterations. Run side by side on a 5 us stretch of the bench, the old deck
+   took 200 CPU-seconds and the new one 162. The four corners give the same
+   codes, no miscounts and dead times within 0.02 ns of the old deck. On the
+   deadtime bench chgtol 2e-14 moved the dead time by at most 15 ps at any
+   corner, while 3e-14 moved it by 57 ps and 1e-13 by 0.16 ns. The quench
+   bench keeps the common settings, because chgtol 2e-14 lowers its sampled
+   peak current by 1.1%.
+
+   A 0.35 ns cap with the same tolerance brought a trim run at tt to 14.0
+   CPU-minutes against 17.6 for the old deck in the same hour, but at
+   ff_cold it stopped with "timestep too small" at 3.44 us. The step was
+   still at the cap when ready began to fall at the timer's expiry, and
+   the solver could not recover at any smaller step. With the old
+   tolerance a 0.35 ns cap passed the quench and deadtime benches at every
+   corner, but a 0.5 ns cap stopped the quench bench at tt in the same
+   place, so the cap stays at 0.25 ns.
+
+   The code that the search picks at ss_hot rests on one count: code 11
+   holds 130 events and code 10 holds 125, and a tie goes to the lower code.
+   A shorter saturating period moves every later event earlier against the
+   windows, and a drift of 22 to 27 ns by the last two windows gives code 10.
+   The new deck shortens the period by 0.03% at tt and 0.06% at ss_hot, and
+   its events come 13 to 17 ns earlier there than with the old deck. xtrtol
+   20 (0.1% at tt) and a looser tolerance during the search alone (chgtol
+   5e-14 until the light goes dark, restored with stop and resume, 0.15%)
+   would each save another 10% or more of the iterations, but they would
+   roughly double that drift, so neither was taken.
 
 Drawn pixel: PMOS implant over the well tap
    The first DRC run of the drawn pixel (``signoff run signoff/pixel.toml

@@ -155,7 +155,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 
 The whole `.ci/run` in a clean clone of fe41f19, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 118.0 CPU-minutes of user time and 1.0 of system time (119.0 in all, against the 150 that a 2-core CI machine allows) and 26.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28, the eight calibrate runs 8.5, the four model runs 4.2 and the flow 2.2, and the planted faults took 138 s of the wall time.
 
-Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The attempts that led there are in `doc/failures.rst`.
+Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The trim bench alone takes a chgtol of 2e-14 and clock edges of 1 ns, which hold its dead times within 0.02 ns at every corner and save about a sixth of its Newton iterations. The attempts that led there are in `doc/failures.rst`.
 
 The calibrate bench takes each trial code through the five level_up shifters from 1.2 V sources through 1 kohm, runs the power-up and four saturating avalanches, and takes the count that a window of 128 cycles of the 25 MHz clock would hold (5120 ns over the settled period, to the nearest whole event). It keeps a trial bit while the count is below 128, and in a sixth step keeps whichever of c and c + 1 has the count nearer 128, the lower on a tie, as trim_search does. Without mismatch at tt, calibrate and trim pick the same code:
 
