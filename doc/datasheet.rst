@@ -271,14 +271,14 @@ corner (extracted pixel):
      - 0.02 ns
 
 At tt the calibrate and trim benches both settle at code 10, with a
-saturating period of 40.03 ns and a dead time of 39.67 ns.
+saturating period of 40.2 ns and a dead time of 39.87 ns.
 
 Supply and temperature
 ----------------------
 
 A 100 mV step of VDD with a 1 ns edge in the middle of the hold-off ramp
-moves the dead time by 4.1 ps/mV at tt and 3.3 ps/mV at ss_cold
-(``supply_step`` bench, extracted pixel), 1.03% and 0.87% of the dead time
+moves the dead time by 4.0 ps/mV at tt and 3.1 ps/mV at ss_cold
+(``supply_step`` bench, extracted pixel), 1.01% and 0.82% of the dead time
 for the step. The trimmed drift row takes the code that the model's search
 picks at 27 C and 3.3 V with each corner's process, and gives its dead time
 at the corner's own temperature and supply:
@@ -297,24 +297,24 @@ at the corner's own temperature and supply:
      - 11
      - 9
    * - Its dead time at the corner (model)
-     - 39.58 ns
-     - 38.58 ns
-     - 36.71 ns
-     - 40.52 ns
+     - 39.81 ns
+     - 38.72 ns
+     - 36.94 ns
+     - 40.84 ns
    * - Drift from 40 ns
-     - 1.04%
-     - 3.55%
-     - 8.23%
-     - 1.31%
+     - 0.49%
+     - 3.20%
+     - 7.65%
+     - 2.10%
 
 Characteristics
 ---------------
 
 Every figure comes from one run of ``.ci/run`` in a clean clone of commit
-fe41f19 (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
+a8e4679 (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
 column). Extracted means the drawn pixel with its extracted wiring
-capacitance, with the DAC and the level shifters as schematics, since they
-are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
+capacitance, with the DAC and the level shifters as schematics. Their
+drawn layouts are checked alone (see Layout). Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
 (ss_hot), ss at 3.0 V and -20 C (ss_cold), and ff at 3.6 V and -20 C
 (ff_cold).
 
@@ -330,7 +330,7 @@ are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
    * - quench_time
      - at most 1.5 ns
      - 0.684 ns
-     - 0.927 ns (ss_hot)
+     - 0.931 ns (ss_hot)
      - extracted
      - quench
    * - peak_current
@@ -341,25 +341,25 @@ are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
      - quench
    * - range_long (code 0)
      - at least 60 ns
-     - 66.93 ns
-     - 64.27 ns (ss_cold)
+     - 66.74 ns
+     - 64.06 ns (ss_cold)
      - extracted
      - deadtime
    * - range_short (code 31)
      - at most 25 ns
-     - 22.75 ns
-     - 23.56 ns (ss_hot)
+     - 22.89 ns
+     - 23.65 ns (ss_hot)
      - extracted
      - deadtime
    * - trimmed_deadtime
      - 37.6 to 42.4 ns
-     - 39.16 to 40.37 ns, 8 mismatch samples
-     - 39.16 ns (tt)
+     - 39.05 to 40.44 ns, 8 mismatch samples
+     - 39.05 ns (tt)
      - extracted
      - calibrate
    * - delay_spread
      - at most 100 ps
-     - 6.4 to 14.9 ps, 5 samples
+     - 9.0 to 12.5 ps, 5 samples
      - 35.7 ps (ss_hot)
      - extracted
      - column
@@ -371,8 +371,8 @@ are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
      - supply
    * - model_agreement
      - at most 5%
-     - 1.12%
-     - 1.57% (ff_cold)
+     - 0.49%
+     - 0.54% (ff_cold)
      - model against extracted
      - model
    * - function_typical, function_corners
@@ -395,13 +395,13 @@ are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
      - logic
    * - flow_setup_slow, flow_hold_slow
      - at least 0 ns
-     - 16.36 ns, 0.276 ns
+     - 16.76 ns, 0.290 ns
      - same
      - routed logic
      - flow
    * - flow_setup_fast, flow_hold_fast
      - at least 0 ns
-     - 18.49 ns, 0.117 ns
+     - 18.65 ns, 0.123 ns
      - same
      - routed logic
      - flow
@@ -413,13 +413,13 @@ are not drawn. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
      - flow
    * - trimmed_drift (stretch)
      - at most 10%
-     - 1.04%
-     - 8.23% (ss_cold)
+     - 0.49%
+     - 7.65% (ss_cold)
      - model
      - model
    * - delay_spread_stretch (stretch)
      - at most 60 ps
-     - 14.9 ps
+     - 12.5 ps
      - 35.7 ps (ss_hot)
      - extracted
      - column

@@ -444,3 +444,13 @@ Drawn DAC without resistors: output coupled to nets that step with vdd
    step fell from 0.79 to 0.64 LSB (from code 15 to code 16, where bits 0
    to 3 turn off), and the model bench's DAC settling from 0.0072 to 0.0556
    LSB, over its 0.05 LSB. Both are open.
+
+CI time over its budget on this machine
+   The whole CI run of ced1d43, with the drawn level shifters in the models
+   configuration, took 157.5 CPU-minutes, and that of a8e4679, with them
+   back as schematics, 152.3, against 150. The run of fe41f19 had taken
+   119.0 on an earlier machine. On this machine a trim run at tt took 17.6
+   CPU-minutes alone but 22.9 with the old deck and 18.3 with the new one
+   when they ran side by side with other benches, so most of the rise is the
+   cost of eight runs at once. Nothing that CI runs has been cut yet, and
+   the run stays listed in the pending list.

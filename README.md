@@ -24,37 +24,37 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit fe41f19 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. A second run of 27c49bc, which changed only documents and the plotting script, gave the same figures in 118.5 CPU-minutes. The pixel is the drawn one with its extracted wiring capacitance, and the DAC and the level shifters are their schematics, since they are not drawn yet. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit a8e4679 with a copy of the shared specification beside it, whose circuits and benches this commit keeps. The pixel is the drawn one with its extracted wiring capacitance. The DAC and the level shifters are drawn and checked alone (`signoff/holdoff_dac.toml`, `signoff/shifters.toml`), but the whole-circuit benches run their schematics (`signoff/pending` gives the reasons). The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C).
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| quench_time | at most 1.5 ns | 0.927 ns | ss_hot | extracted pixel | `signoff run signoff/gannet_quench.toml`, quench |
+| quench_time | at most 1.5 ns | 0.931 ns | ss_hot | extracted pixel | `signoff run signoff/gannet_quench.toml`, quench |
 | peak_current | at most 3.5 mA | 1.698 mA | ff_cold | extracted pixel | same, quench |
-| range_long | at least 60 ns | 64.27 ns | ss_cold | extracted pixel | same, deadtime |
-| range_short | at most 25 ns | 23.56 ns | ss_hot | extracted pixel | same, deadtime |
-| trimmed_deadtime | 37.6 to 42.4 ns | 39.16 ns (39.16 to 40.37 ns, codes 9 to 11) | tt, 8 mismatch samples | extracted pixel | same, calibrate |
+| range_long | at least 60 ns | 64.06 ns | ss_cold | extracted pixel | same, deadtime |
+| range_short | at most 25 ns | 23.65 ns | ss_hot | extracted pixel | same, deadtime |
+| trimmed_deadtime | 37.6 to 42.4 ns | 39.05 ns (39.05 to 40.44 ns, codes 9 to 11) | tt, 8 mismatch samples | extracted pixel | same, calibrate |
 | delay_spread | at most 100 ps | 35.7 ps | ss_hot, 5 mismatch samples a corner | extracted pixels | same, column |
 | supply_current | at most 100 uA | 69.8 uA | tt | extracted pixel | same, supply |
 | function_typical | 0 counts | 0 | tt | extracted pixel | same, trim |
 | function_corners | 0 counts | 0 at every corner | all four | extracted pixel | same, trim |
-| model_agreement | at most 5% | 1.57% | ff_cold | model against the extracted pixel | same, model |
+| model_agreement | at most 5% | 0.54% | ff_cold | model against the extracted pixel | same, model |
 | logic_bench | 0 checks | 0 | once | model and RTL in Icarus | same, logic |
 | logic_reset | 0 outputs | 0 | once | RTL in Icarus | same, logic |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.36 ns, 0.276 ns | slow Liberty, 5% derate | routed trim logic | same, flow |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 18.49 ns, 0.117 ns | fast Liberty, 5% derate | routed trim logic | same, flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.76 ns, 0.290 ns | slow Liberty, 5% derate | routed trim logic | same, flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 18.65 ns, 0.123 ns | fast Liberty, 5% derate | routed trim logic | same, flow |
 | flow_violations | 0 | 0 | | routed trim logic | same, flow |
-| trimmed_drift (stretch) | at most 10% | 8.23% (code 11 chosen at 27 C and 3.3 V) | ss_cold | model | same, model |
-| dac_settled (own) | at most 0.05 LSB | 0.009 LSB | ff_cold | schematic DAC on the extracted pixel | same, model |
+| trimmed_drift (stretch) | at most 10% | 7.65% (code 11 chosen at 27 C and 3.3 V) | ss_cold | model | same, model |
+| dac_settled (own) | at most 0.05 LSB | 0.011 LSB | ff_cold | schematic DAC on the extracted pixel | same, model |
 | delay_spread_stretch (stretch) | at most 60 ps | 35.7 ps | ss_hot | extracted pixels | same, column |
 | quench_reset_overlap (own) | 0 ps | 0 ps at every corner | all four | extracted pixel | same, quench |
-| supply_step_shift (own, stretch) | at most 2% | 1.03% | tt (0.87% at ss_cold) | extracted pixel | same, supply_step |
-| trimmed_deadtime_search (own) | 37.6 to 42.4 ns | 39.67 ns, code 10 | tt | extracted pixel | same, trim |
+| supply_step_shift (own, stretch) | at most 2% | 1.01% | tt (0.82% at ss_cold) | extracted pixel | same, supply_step |
+| trimmed_deadtime_search (own) | 37.6 to 42.4 ns | 39.87 ns, code 10 | tt | extracted pixel | same, trim |
 | reset_photon_counted (own) | 0 counts | 0 at every corner | all four | extracted pixel | `signoff run signoff/pixel_cases.toml` |
 | reset_photon_peak (own) | at most 3.5 mA | 1.695 mA | ff_cold | extracted pixel | same |
 | balance_margin (own) | at least 0.4 V | 0.850 V | ff_cold | extracted pixel | same |
 | pixel_quench_time (own) | at most 1.5 ns | 0.928 ns | ss_hot | extracted pixel alone | `signoff run signoff/pixel.toml` |
 
-The trim bench at the other corners, on the same run: the search picks code 11 at ss_hot (38.52 ns), 9 at ss_cold (39.62 ns) and 9 at ff_cold (40.52 ns), and counts all 32 laser pulses everywhere. `signoff/gannet_quench.toml`, `signoff/pixel.toml` and `signoff/pixel_cases.toml` each end in SIGNOFF PASS, and the four planted faults of `signoff/gannet_quench.toml` and the one of `signoff/pixel.toml` are caught. What is still open, with its reason, is in `signoff/pending`, which `make check` prints at its end.
+The trim bench at the other corners, on the same run: the search picks code 11 at ss_hot (38.76 ns), 9 at ss_cold (39.92 ns) and 9 at ff_cold (40.87 ns), and counts all 32 laser pulses everywhere. Every configuration in `signoff/` ends in SIGNOFF PASS, and the four planted faults of `signoff/gannet_quench.toml`, the one of `signoff/pixel.toml` and the one of `signoff/holdoff_dac.toml` are caught. On the same run, `signoff/holdoff_dac.toml` gives dac_step_min 0.639 LSB (ff_cold, at least 0.5) and `signoff/shifters.toml` gives level_up_delay 1.83 ns and level_down_delay 1.62 ns (ss_hot, at most 2.5 ns), all extracted. What is still open, with its reason, is in `signoff/pending`, which `make check` prints at its end.
 
 ## Set-up
 
@@ -153,7 +153,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 | dac_steps (`signoff/holdoff_dac.toml`) | the drawn DAC alone at every code, with DRC, LVS, extraction and a planted schematic fault | 3 corners | 0.17 min |
 | shifter_delay (`signoff/shifters.toml`) | both drawn level shifters alone, level_up into the DAC's bit-4 input and level_down on a 3 ns bus event, with DRC, LVS and extraction | 3 corners | 0.02 min |
 
-The whole `.ci/run` in a clean clone of fe41f19, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 118.0 CPU-minutes of user time and 1.0 of system time (119.0 in all, against the 150 that a 2-core CI machine allows) and 26.3 minutes of wall time. The four trim runs take about 69 of them, the twenty column runs 28, the eight calibrate runs 8.5, the four model runs 4.2 and the flow 2.2, and the planted faults took 138 s of the wall time.
+The whole `.ci/run` in a clean clone of a8e4679, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 150.9 CPU-minutes of user time and 1.4 of system time (152.3 in all) and 31.4 minutes of wall time. That is over the 150 CPU-minutes that a 2-core CI machine allows, and `signoff/pending` keeps it open. The CPU times a run in the table above were measured on an earlier commit on a quiet machine, and with eight runs side by side the same runs take about a third longer in CPU time (a trim run at tt took 1375 CPU-seconds with the old trim deck and 1100 with the new one when run together with other benches, against 17.6 CPU-minutes for the old deck alone).
 
 Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The trim bench alone takes a chgtol of 2e-14 and clock edges of 1 ns, which hold its dead times within 0.02 ns at every corner and save about a sixth of its Newton iterations. The attempts that led there are in `doc/failures.rst`.
 
@@ -161,12 +161,12 @@ The calibrate bench takes each trial code through the five level_up shifters fro
 
 | Bench (tt, no mismatch, extracted pixel) | Code | Saturating period | Dead time |
 |---|---|---|---|
-| calibrate (`signoff sim signoff/gannet_quench.toml calibrate --corner tt --samples 0`) | 10 | 40.03 ns | 39.67 ns |
-| trim (`signoff sim signoff/gannet_quench.toml trim --corner tt`) | 10 | 40.03 ns | 39.67 ns |
+| calibrate (`signoff sim signoff/gannet_quench.toml calibrate --corner tt --samples 0`) | 10 | 40.21 ns | 39.86 ns |
+| trim (`signoff sim signoff/gannet_quench.toml trim --corner tt`) | 10 | 40.20 ns | 39.87 ns |
 
-The saturating period is 0.36 ns longer than the isolated dead time, so the search lands that much below 40 ns.
+The saturating period is 0.33 to 0.35 ns longer than the isolated dead time, so the search lands that much below 40 ns.
 
-A supply step moves the dead time by 4.1 ps/mV at tt and 3.3 ps/mV at ss_cold (`supply_step` bench, extracted pixel, larger of both signs): a 100 mV step with a 1 ns edge in mid-ramp moves it by 1.03% and 0.87%.
+A supply step moves the dead time by 4.0 ps/mV at tt and 3.1 ps/mV at ss_cold (`supply_step` bench, extracted pixel, larger of both signs): a 100 mV step with a 1 ns edge in mid-ramp moves it by 1.01% and 0.82%.
 
 The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5 V from a 12.5 V supply through 50 ohm and 10 pF, 60 fF, 500 ohm, 100 ps build-up, 100 uA latching current, triggered by a photon only at 2.25 V of excess bias or more, and counting its own avalanches. The `reset_photon` bench lowers only the trigger level, so that photons during the reset can fire it. Light pulses from repeated sources are 200 ps wide (100 ps in the reset sweep).
 
@@ -311,7 +311,7 @@ After a change to `cells/level_up.sp` or `cells/level_down.sp`, edit the script'
 
 Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from `signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic`.
 
-The models configuration, `signoff/gannet_quench.toml`, simulates both drawn shifters with their extracted wiring capacitance. Against the same configuration with their schematics, the whole circuit gives the same figures at tt (`signoff sim signoff/gannet_quench.toml deadtime quench column supply --corner tt`, one simulation at a time):
+The models configuration, `signoff/gannet_quench.toml`, keeps the shifters' schematics. With a copy that gives both shifters their layouts and `parasitics = "c"`, the whole circuit gives the same figures at tt (`signoff sim CONFIG deadtime quench column supply --corner tt`, one simulation at a time, on the commit that drew the shifters, with the DAC's schematic still holding its resistors):
 
 | Bench at tt, extracted pixel, schematic DAC | Schematic shifters | Drawn shifters, extracted |
 |---|---|---|
@@ -323,7 +323,7 @@ The models configuration, `signoff/gannet_quench.toml`, simulates both drawn shi
 | supply, current at 20 Mcounts/s | 69.77 uA | 69.78 uA |
 | CPU time of the four benches | 503.5 s | 527.6 s |
 
-The code reaches the DAC before each measurement, so the drawn level_up cannot move the dead times, and the quench bench measures at the anode, ahead of level_down. The column's event is about 30 ps narrower and 5 ps later through the drawn level_down, and the whole run takes 4.8% more CPU time, nearly all of it in the column bench (431 s against 454 s).
+The code reaches the DAC before each measurement, so the drawn level_up cannot move the dead times, and the quench bench measures at the anode, ahead of level_down. The column's event is about 30 ps narrower and 5 ps later through the drawn level_down, and the run takes 4.8% more CPU time, nearly all of it in the column bench (431 s against 454 s). A whole CI run with the drawn shifters in the models configuration took 157.5 CPU-minutes, over the 150 that CI allows, so they stay schematics there (`signoff/pending`).
 
 ## Design notes
 
