@@ -37,7 +37,7 @@ xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
 * its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
-xrx col event vddl vdd 0 level_down
+xrx col event vddl 0 level_down
 xlogic event event_n vddl 0 rx_load
 
 * statistics line pull-ups standing for the tile's counters

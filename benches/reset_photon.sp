@@ -26,7 +26,7 @@ rb4 b4 0 10k
 * its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
-xrx col event vddl vdd 0 level_down
+xrx col event vddl 0 level_down
 xlogic event event_n vddl 0 rx_load
 xevents event event_count edge_counter threshold=0.6
 

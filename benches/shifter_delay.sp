@@ -35,7 +35,7 @@ xtgn dn_out vdd bus 0 sg13_hv_nmos w=1u l=0.45u
 xtgp dn_out 0 bus vdd sg13_hv_pmos w=1u l=0.45u
 cbus bus 0 70f
 
-xdn bus event vddl vdd 0 level_down
+xdn bus event vddl 0 level_down
 
 * load with a logic input and its wire
 xevp event_b event vddl vddl sg13_lv_pmos w=1u l=0.13u

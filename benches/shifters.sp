@@ -7,7 +7,6 @@ vddl vddl 0 pwl(0 0 3n 0 4n {vddl})
 * give each shifter its own rails to read its current
 vupd vdd_up 0 pwl(0 0 1n 0 2n {vdd})
 vupl vddl_up 0 pwl(0 0 3n 0 4n {vddl})
-vdnd vdd_dn 0 pwl(0 0 1n 0 2n {vdd})
 vdnl vddl_dn 0 pwl(0 0 3n 0 4n {vddl})
 vbus vdd_bus 0 pwl(0 0 1n 0 2n {vdd})
 
@@ -35,14 +34,14 @@ xtgn dn_out vdd_bus bus 0 sg13_hv_nmos w=1u l=0.45u
 xtgp dn_out 0 bus vdd_bus sg13_hv_pmos w=1u l=0.45u
 cbus bus 0 70f  ; seven idle pixels and the selected one's own track
 
-xdn bus dn_y vddl_dn vdd_dn 0 level_down
+xdn bus dn_y vddl_dn 0 level_down
 
 * load with a logic input and wiring
 xdnlp dn_load dn_y vddl vddl sg13_lv_pmos w=1u l=0.13u
 xdnln dn_load dn_y 0 0 sg13_lv_nmos w=0.5u l=0.13u
 cdn dn_y 0 5f
 
-.save v(vdd) v(vddl) v(up_a) v(up_y) v(bus) v(dn_y) i(vupd) i(vupl) i(vdnd) i(vdnl) i(vbus)
+.save v(vdd) v(vddl) v(up_a) v(up_y) v(bus) v(dn_y) i(vupd) i(vupl) i(vdnl) i(vbus)
 .tran 10p 90n
 
 .control
@@ -74,10 +73,8 @@ meas tran down_fall_s trig v(bus) val=$&vdd_half td=15n fall=1 targ v(dn_y) val=
 meas tran down_width_s trig v(dn_y) val=$&vddl_half td=15n rise=1 targ v(dn_y) val=$&vddl_half td=15n fall=1
 
 * read level_down current, bus low then held high
-meas tran dn_ld avg i(vdnd) from=15n to=19n
 meas tran dn_ll avg i(vdnl) from=15n to=19n
 meas tran dn_lb avg i(vbus) from=15n to=19n
-meas tran dn_hd avg i(vdnd) from=60n to=69n
 meas tran dn_hl avg i(vdnl) from=60n to=69n
 meas tran dn_hb avg i(vbus) from=60n to=69n
 
@@ -107,7 +104,7 @@ let up_static_na = 1e9*max(abs(up_ld)+abs(up_ll), abs(up_hd)+abs(up_hl))
 let down_rise_ns = down_rise_s*1e9
 let down_fall_ns = down_fall_s*1e9
 let down_width_ns = down_width_s*1e9
-let down_static_na = 1e9*max(abs(dn_ld)+abs(dn_ll)+abs(dn_lb), abs(dn_hd)+abs(dn_hl)+abs(dn_hb))
+let down_static_na = 1e9*max(abs(dn_ll)+abs(dn_lb), abs(dn_hl)+abs(dn_hb))
 echo "up_rise_ns = $&up_rise_ns"
 echo "up_fall_ns = $&up_fall_ns"
 echo "up_static_na = $&up_static_na"

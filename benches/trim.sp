@@ -50,7 +50,7 @@ xdac iref b0 b1 b2 b3 b4 hbias vdd 0 holdoff_dac
 * its own extracted col track and the junctions of its transmission gate.
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
-xrx col event vddl vdd 0 level_down
+xrx col event vddl 0 level_down
 
 * statistics line pull-ups standing for the tile's counters
 xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u

@@ -21,5 +21,5 @@ xpix7 anode7 hbias7 sel7 sel_n7 bus row7 colline vdd vss pixel
 cfoot bus vss 2f
 
 * receiver at the foot
-xrx bus event vddl vdd vss level_down
+xrx bus event vddl vss level_down
 .ends column

@@ -1,6 +1,6 @@
 * 3.3 V to 1.2 V column receiver
 
-.subckt level_down a y vddl vdd vss
+.subckt level_down a y vddl vss
 
 * receive the bus on vddl with HV oxide
 xmpi nb a vddl vddl sg13_hv_pmos w=2u l=0.45u  ; only vddl of gate drive, sets the falling edge

@@ -111,7 +111,7 @@ holdoff_dac (one for each pixel): ``iref`` (1 uA sunk from the pin),
 ``hbias``), ``vdd``, ``vss``. level_up (five, one for each bit): ``a``
 (1.2 V), ``y`` (3.3 V), ``vddl``, ``vdd``, ``vss``. level_down (one at the
 foot of the column): ``a`` (the column bus), ``y`` (``event``, 1.2 V),
-``vddl``, ``vdd``, ``vss``.
+``vddl``, ``vss``.
 
 trim_search (1.2 V logic, synchronous to ``clk`` except where noted):
 

@@ -93,11 +93,7 @@ NETS = {
 }
 RAILS = ("vss", "vddl")
 
-# No device uses vdd. It crosses the cell on Metal3 over the vddl rail, so
-# that the level above can run it through.
-FEEDS = {"vdd": "m3"}
-
-PORTS = ["a", "y", "vddl", "vdd", "vss"]
+PORTS = ["a", "y", "vddl", "vss"]
 
 
 def snap(value):
@@ -429,12 +425,6 @@ class Shifter:
             if high > low:
                 self.drawing.box("m2", a.left, low, b.right, high, net)
 
-    def feed(self):
-        for net, layer in FEEDS.items():
-            centre = [c for name, c, left, right in self.rails if name == "vddl"][0]
-            self.drawing.box(layer, 0, centre - RAIL / 4, self.width, centre + RAIL / 4, net)
-            self.label_at[net] = (layer, self.width / 2, centre)
-
     def label(self):
         for net in PORTS:
             if net in RAILS:
@@ -480,7 +470,6 @@ def main():
     shifter.draw_devices()
     print("drawing nets")
     shifter.route()
-    shifter.feed()
     shifter.label()
     faults = shifter.crowded()
     for fault in faults:

@@ -76,7 +76,7 @@ make check    # runs the project's own tests, signoff on every configuration, an
 | pixel | `cells/pixel.sp` | anode, hbias, sel, sel_n, col, rowline, colline, vdd, vss |
 | holdoff_dac | `cells/holdoff_dac.sp` | iref, b0 to b4, iout, vdd, vss |
 | level_up | `cells/level_up.sp` | a, y, vddl, vdd, vss |
-| level_down | `cells/level_down.sp` | a, y, vddl, vdd, vss |
+| level_down | `cells/level_down.sp` | a, y, vddl, vss |
 | column of eight | `cells/column.sp` (a level above, included by the column bench) | anode0 to 7, hbias0 to 7, sel0 to 7, sel_n0 to 7, row0 to 7, colline, event, vddl, vdd, vss |
 | trim_search | `rtl/trim_search.sv` | clk, rst_n, start, event, count_en, host_we, host_code[4:0], code[4:0], done, count[8:0] |
 | pixel timing model | `model/pixel_model.sv` | t_fixed_ns, k_ns, n_base, trigger_ns, quench_ns, path_ns, width_ns, code[4:0], photon, saturate, avalanche, quenched, event, armed |
@@ -281,7 +281,7 @@ Each cell has an NMOS row on a vss rail along the bottom and a PMOS row under th
 
 In level_up, the input inverter is on the left and the pull-downs, the latch and the output buffer are on the right, with each pull-down drawn as two fingers of 2 um. Its two PMOS groups sit in wells of different nets, the vddl well on the left and the vdd well on the right, each under its own rail with its own tap, and the wells are 1.8 um apart (NW.b1). The vddl well is too narrow for the DRC deck to generate an n-buried layer under it, and its tap ends 0.7 um from the side that faces the vdd well, so that the tap's own buried layer keeps 2.2 um from the vdd well (NBL.d) and 3.2 um from the buried layer generated under it (NBL.c). These spacings set the cell's width.
 
-In level_down, the bus inverter and the keeper are on the left and the logic driver is on the right. Both PMOS devices are on vddl, so one well runs under the whole vddl rail across the oxide edge, with its tap in the thick-oxide part. The keeper is drawn with its drain stripe first, so that its drain (a) lies next to the bus inverter. No device uses vdd, which crosses the cell on Metal3 over the vddl rail, so that the level above can run it through.
+In level_down, the bus inverter and the keeper are on the left and the logic driver is on the right. Both PMOS devices are on vddl, so one well runs under the whole vddl rail across the oxide edge, with its tap in the thick-oxide part. The keeper is drawn with its drain stripe first, so that its drain (a) lies next to the bus inverter.
 
 | Port | level_up | level_down |
 |---|---|---|
