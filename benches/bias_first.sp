@@ -1,5 +1,6 @@
 bias_first: SPAD bias applied before the 3.3 V rail, a photon, then power-up
 .include benches/spad.sp
+.include benches/lines.sp
 
 * SPAD bias from 0 to 40 ns, a photon at 200 ns, the 3.3 V rail from 500 ns
 * The dead rail is held at 0 V by its source, so the current into it is read there.
@@ -47,11 +48,9 @@ cbus col 0 70f
 xrx col event vddl 0 level_down
 xlogic event event_n vddl 0 rx_load
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 .subckt rx_load a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -1,5 +1,6 @@
 * model: hold-off DAC current at every code
 .include benches/spad.sp
+.include benches/lines.sp
 .include benches/rails.sp
 
 * reference current, sunk from the DAC's reference diode
@@ -44,11 +45,9 @@ xspad cathode anode light record spad
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 .tran 1n {t_end} 0 0.25n
 .save i(vout)

@@ -1,5 +1,6 @@
 pixel_quench: isolated photon on the pixel alone, fixed hold-off current
 .include benches/spad.sp
+.include benches/lines.sp
 .include benches/rails.sp
 
 * hold-off current of code 10 (23 units of 0.1 uA), from a current source
@@ -20,11 +21,9 @@ xspad cathode anode light record spad
 xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 .tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(xspad.aval)

@@ -1,5 +1,6 @@
 quench: isolated photon, then ten cycles of saturating light
 .include benches/spad.sp
+.include benches/lines.sp
 .include benches/rails.sp
 
 * reference current, sunk from the DAC's reference diode
@@ -31,11 +32,9 @@ cbus col 0 70f
 xrx col event vddl 0 level_down
 xlogic event event_n vddl 0 rx_load
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 .subckt rx_load a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u

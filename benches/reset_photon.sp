@@ -1,5 +1,6 @@
 reset_photon: photons swept through the reset, SPAD firing at any sustainable excess bias
 .include benches/spad.sp
+.include benches/lines.sp
 .include benches/rails.sp
 
 * reference current, sunk from the DAC's reference diode
@@ -30,11 +31,9 @@ xrx col event vddl 0 level_down
 xlogic event event_n vddl 0 rx_load
 xevents event event_count edge_counter threshold=0.6
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 * slow current ramp into the armed anode, which the pair turns into a voltage
 * ramp of about 0.04 V/ns, for the static sense trip

@@ -2,6 +2,7 @@
 * Body of the trim bench. benches/trim.py puts the models and cells in front
 * of it and runs it from the project root, where the compiled logic lies.
 .include benches/spad.sp
+.include benches/lines.sp
 .include benches/rails.sp
 
 * reference current, sunk from the DAC's reference diode
@@ -52,11 +53,9 @@ xpix anode hbias vdd 0 col rowline colline vdd 0 pixel
 cbus col 0 70f
 xrx col event vddl 0 level_down
 
-* statistics line pull-ups standing for the tile's counters
-xrow_up rowline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-xcol_up colline 0 vdd vdd sg13_hv_pmos w=0.3u l=10u
-crow rowline 0 30f
-ccol colline 0 30f
+* statistics lines of the tile
+xrow_line rowline vddl stat_line
+xcol_line colline vddl stat_line
 
 * Take a charge tolerance of 20 fC instead of 10 fC. Most of the rejected steps fail the
 * truncation test on charges under that floor, and the dead time moves by 15 ps at most.
