@@ -10,7 +10,7 @@ cref iref 0 50f
 
 * photon at 1 us, once the reference has settled, saturating light from 1.1 us
 .param t_photon = 1u t_light = 1.1u t_end = 1.6u
-.csparam t_light = {t_light} t_end = {t_end}
+.csparam t_photon = {t_photon} t_light = {t_light} t_end = {t_end}
 vlight light 0 pwl(0 0 {t_photon} 0 {t_photon + 10p} 1 {t_photon + 60p} 1 {t_photon + 70p} 0
 + {t_light} 0 {t_light + 10p} 1)
 
@@ -43,6 +43,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(light) v(record) v(xspad.aval) v(xspad.build) v(xpix.sn) v(xpix.qn) v(xpix.sw) v(vdd)
++ v(xpix.held) v(xpix.timeout)
 
 .control
 run
@@ -69,6 +70,49 @@ while k <= total
   end
   let cycles = cycles + 1
   let k = k + 1
+end
+
+* reset timeout against a normal reset and the saturating period
+* The reset starts when held falls at the end of the hold. The timeout must
+* outlast the longest normal reset (held falling to the anode below the sense
+* trip) and must expire well inside the shortest period under saturating light.
+* It fires only after the isolated photon, because under the light the next
+* avalanche empties it first.
+meas tran rail find v(vdd) at=$&t_photon
+let half = rail / 2
+let timeout = -1
+meas tran timeout trig v(xpix.held) val=$&half fall=1 td=$&t_photon targ v(xpix.timeout) val=$&half rise=1 td=$&t_photon
+let longest_reset = 0
+let shortest_period = 1
+let resets = 0
+let k = 1
+while k < total
+  meas tran onset when v(xspad.aval)=0.5 rise=$&k
+  let reset = -1
+  meas tran reset trig v(xpix.held) val=$&half fall=1 td=$&onset targ v(xpix.sn) val=$&half rise=1 td=$&onset
+  if reset > 0
+    let resets = resets + 1
+    if reset > longest_reset
+      let longest_reset = reset
+    end
+  end
+  if k > 1
+    let next = k + 1
+    let period = -1
+    meas tran period trig v(xspad.aval) val=0.5 rise=$&k targ v(xspad.aval) val=0.5 rise=$&next
+    if period > 0 & period < shortest_period
+      let shortest_period = period
+    end
+  end
+  let k = k + 1
+end
+if timeout > 0 & resets = total - 1
+  let timeout_ns = timeout * 1e9
+  let reset_ns = longest_reset * 1e9
+  let period_ns = shortest_period * 1e9
+  echo "timeout_ns = $&timeout_ns"
+  echo "reset_ns = $&reset_ns"
+  echo "saturating_period_ns = $&period_ns"
 end
 
 meas tran peak max current_ma from=100n
