@@ -8,7 +8,8 @@
 * by the group's units. The unit resistor is 2410 um of 0.5 um strip (1.22 Mohm
 * at tt), whose 123 mV drop gives the unit gm R of 1.05 at ss_hot. The strips
 * lie in the n-well with their bodies on vdd, folded in segments of about 30 um.
-* To fold one otherwise, keep its (b + 1) l + 0.727 um b.
+* To fold one otherwise, keep its (b + 1) l + 0.727 um b within 0.1%, because
+* bit 4's strip 1% long lowers the step from code 15 to code 16 by 0.09 LSB.
 xrref vdd sref vdd rppd w=0.5u l=29.49u b=7
 xrbase vdd sbase vdd rppd w=0.5u l=30.29u b=5
 xrbit0 vdd sbit0 vdd rppd w=0.5u l=29.405u b=79
