@@ -2,7 +2,7 @@ CONFIG := signoff/gannet_quench.toml
 BENCHES := quench deadtime supply_step column supply calibrate trim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture plots typical test test-logic test-cosim test-scripts check signoff pending crossings clean
+.PHONY: all rtl layout picture plots typical test test-logic test-cosim test-scripts check signoff pending crossings dac_mismatch clean
 
 all: typical
 
@@ -81,6 +81,28 @@ crossings:
 	@echo "crossings: SPAD bias before the 3.3 V rail at the four corners"
 	signoff sim $(CROSSINGS) bias_first --corner tt,ss_hot,ss_cold,ff_cold -j 2 \
 	  --out build/signoff/crossings.bias_first
+
+# Hold-off DAC alone, outside CI: mismatch with and without its resistors, gm R, compliance and the rppd checks
+DAC_STUDY := studies/holdoff_dac.toml
+DAC_SAMPLES := 80
+DAC_RUNS := build/dac_mismatch
+
+dac_mismatch:
+	@echo "dac_mismatch: the DAC with its resistors shorted, from cells/holdoff_dac.sp"
+	python3 benches/short_dac_resistors.py cells/holdoff_dac.sp $(DAC_RUNS)/shorted/holdoff_dac.sp
+	@echo "dac_mismatch: $(DAC_SAMPLES) mismatch samples at tt, with and without the resistors"
+	signoff sim $(DAC_STUDY) dac_codes --corner tt --schematic --samples $(DAC_SAMPLES) -j 2 \
+	  --out $(DAC_RUNS)/with_rppd
+	signoff sim $(DAC_STUDY) dac_codes --corner tt --schematic --samples $(DAC_SAMPLES) -j 2 \
+	  -D dac=$(DAC_RUNS)/shorted --out $(DAC_RUNS)/shorted_rppd
+	python3 benches/dac_mismatch.py --samples $(DAC_SAMPLES) $(DAC_RUNS)/with_rppd $(DAC_RUNS)/shorted_rppd
+	@echo "dac_mismatch: gm R of the unit, and code 31 at 3.0 V against 3.3 V"
+	signoff sim $(DAC_STUDY) dac_gmr --corner tt,ss_hot,ff_cold --schematic -j 2 --out $(DAC_RUNS)/gmr
+	signoff sim $(DAC_STUDY) dac_compliance --corner ss_cold --schematic --out $(DAC_RUNS)/compliance
+	@echo "dac_mismatch: rppd mismatch in the samples, and rppd noise in .noise"
+	signoff sim $(DAC_STUDY) dac_resistors --corner tt --schematic --samples $(DAC_SAMPLES) -j 2 \
+	  --out $(DAC_RUNS)/resistors
+	signoff sim $(DAC_STUDY) dac_noise --corner tt --schematic --out $(DAC_RUNS)/noise
 
 pending:
 	@echo "Still open (signoff/pending):"
