@@ -12,15 +12,14 @@ cupin up_a 0 2f
 xup up_a b4 vddl vdd 0 level_up
 
 * load with the DAC's bit 4
-* Its switch, pull-up and charge-return dummy, 9.7 fF of the DAC's drawn b4
-* wiring and 5 fF for the wire from the shifter to the DAC. The dummy's gate is
-* held about where the reference mirror holds it, and iout near the hbias level.
-* Both follow the supply ramp, because fixed levels under a rising vdd stopped
-* the solver.
+* Its switch and its dump PMOS, which steer the bit's 1.6 uA to iout or vss,
+* 9.7 fF of the DAC's drawn b4 wiring and 5 fF for the wire from the shifter to
+* the DAC. The bit current stands for the DAC's cascoded mirror, and iout is
+* held near the hbias level. Both follow the supply ramp, because fixed levels
+* under a rising vdd stopped the solver.
 xsw obit b4 iout 0 sg13_hv_nmos w=0.5u l=0.5u
-xpu obit b4 vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xkb b4 gate b4 vdd sg13_hv_pmos w=8u l=1.1u
-vgate gate 0 pwl(0 0 1n 0 2n {vdd - 0.9})
+xdump 0 b4 obit vdd sg13_hv_pmos w=0.5u l=0.5u
+ibit vdd obit pwl(0 0 1n 0 2n 1.6u)
 viout iout 0 pwl(0 0 1n 0 2n 1.0)
 cb4 b4 0 14.7f
 

@@ -293,7 +293,7 @@ In level_down, the bus inverter and the keeper are on the left and the logic dri
 
 After a change to `cells/level_up.sp` or `cells/level_down.sp`, edit the script's tables of sizes (`DEVICES`), zones (`ZONES`) and nets (`NETS`), then run `make layout` and `signoff extract signoff/shifters.toml`, which matches both layouts in seconds. As in the other scripts, a net's `at` is its Metal3 track in steps of 0.5 um from the middle of the gap. A net whose stubs start in the NMOS row must run on a lower track than a net whose stubs start in the PMOS row within a wire pitch of them, or the script stops on its spacing check.
 
-`signoff run signoff/shifters.toml` checks both cells alone on the extracted layouts at tt, ss_hot and ff_cold (`benches/shifter_delay.sp`). level_up is driven from a vddl source through 1 kohm with 100 ps edges into the inputs of the DAC's bit 4, the heaviest of the five: its switch, its pull-up and its 8 um by 1.1 um charge-return dummy, the 9.7 fF of the drawn DAC's b4 wiring, and 5 fF for the wire between the two cells. level_down receives a 3 ns event from a pixel's output inverter, fed through 1 kohm, through the pixel's transmission gate onto a bus of 70 fF, and drives a logic inverter and 10 fF. Each row holds the slower of the two edges to 2.5 ns, which is about 50% above the schematic's figure at ss_hot, its slowest corner.
+`signoff run signoff/shifters.toml` checks both cells alone on the extracted layouts at tt, ss_hot and ff_cold (`benches/shifter_delay.sp`). level_up is driven from a vddl source through 1 kohm with 100 ps edges into the inputs of the DAC's bit 4 (its switch and its dump PMOS, which steer the bit's 1.6 uA), the 9.7 fF of the drawn DAC's b4 wiring, and 5 fF for the wire between the two cells. level_down receives a 3 ns event from a pixel's output inverter, fed through 1 kohm, through the pixel's transmission gate onto a bus of 70 fF, and drives a logic inverter and 10 fF. Each row holds the slower of the two edges to 2.5 ns, which is about 50% above the schematic's figure at ss_hot, its slowest corner.
 
 | Figure (extracted, `signoff run signoff/shifters.toml`) | level_up | level_down |
 |---|---|---|
@@ -309,7 +309,7 @@ After a change to `cells/level_up.sp` or `cells/level_down.sp`, edit the script'
 | level_down, rising | 0.30 (0.30) | 0.49 (0.48) | 0.19 (0.19) |
 | level_down, falling (row level_down_delay) | 1.03 (1.04) | 1.62 (1.62) | 0.69 (0.70) |
 
-Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from `signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic`.
+The table was taken while bit 4 still carried an 8 um by 1.1 um charge-return dummy. On the steered DAC's lighter input, the same bench gives level_up falling edges of 1.12, 1.73 and 0.77 ns at tt, ss_hot and ff_cold (extracted, `signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold`). Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from `signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic`.
 
 The models configuration, `signoff/gannet_quench.toml`, keeps the shifters' schematics. With a copy that gives both shifters their layouts and `parasitics = "c"`, the whole circuit gives the same figures at tt (`signoff sim CONFIG deadtime quench column supply --corner tt`, one simulation at a time, on the commit that drew the shifters, with the DAC's schematic still holding its resistors):
 
@@ -327,4 +327,4 @@ The code reaches the DAC before each measurement, so the drawn level_up cannot m
 
 ## Design notes
 
-`doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
+`doc/holdoff_dac.rst` is the user guide of the hold-off DAC: its design, the degeneration, gm R, compliance and the mismatch study (`make dac_mismatch`). `doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
