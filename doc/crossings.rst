@@ -88,19 +88,19 @@ Results
      - Verdict
    * - ss_cold_high
      - deadtime
-     - code 0 68.5 ns, code 31 23.1 ns
+     - code 0 68.4 ns, code 31 23.3 ns
      - range_long and range_short met
    * - ff_hot_low
      - deadtime
-     - code 0 63.8 ns, code 31 22.1 ns
+     - code 0 63.6 ns, code 31 22.2 ns
      - range_long and range_short met
    * - ss_bcs_hot
      - deadtime
-     - code 0 66.5 ns, code 31 23.5 ns
+     - code 0 66.4 ns, code 31 23.6 ns
      - range_long and range_short met
    * - ff_wcs_cold
      - deadtime
-     - code 0 66.6 ns, code 31 22.1 ns
+     - code 0 66.4 ns, code 31 22.3 ns
      - range_long and range_short met
    * - ss_cold_high
      - quench
@@ -112,7 +112,7 @@ Results
      - quench_time and peak_current met
    * - ss_bcs_hot
      - quench
-     - quench 0.98 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.96 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles
      - quench_time and peak_current met
    * - ff_wcs_cold
      - quench
@@ -140,30 +140,30 @@ Results
      - works
    * - ss_cold_high
      - dac_sweep
-     - 1.296 uA at code 0, 4.437 uA at code 31, settled in 72 ns,
-       MSB step -0.59 LSB from the mean step
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 5.9 ns,
+       MSB step -0.012 LSB from the mean step
      - works, monotonic
    * - ff_hot_low
      - dac_sweep
-     - 1.297 uA at code 0, 4.424 uA at code 31, settled in 41 ns,
-       MSB step -0.40 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 6.5 ns,
+       MSB step -0.012 LSB
      - works, monotonic
    * - ss_bcs_hot
      - dac_sweep
-     - 1.297 uA at code 0, 4.422 uA at code 31, settled in 80 ns,
-       MSB step -0.35 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 6.4 ns,
+       MSB step -0.011 LSB
      - works, monotonic
    * - ff_wcs_cold
      - dac_sweep
-     - 1.295 uA at code 0, 4.440 uA at code 31, settled in 65 ns,
-       MSB step -0.66 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 5.7 ns,
+       MSB step -0.012 LSB
      - works, monotonic
 
 No block stops working or misses a row at a crossing, so no crossing is
 kept as a row. The column bench, the trim bench and the ``reset_photon``
-case were not run at the crossings. Note that the DAC's step from code 15
-to code 16 is 0.34 to 0.65 of the mean step at every crossing. No row holds
-the DAC's linearity, and the trim search only needs it monotonic.
+case were not run at the crossings. The DAC's step from code 15 to code 16
+is 0.99 of the mean step at every crossing. No row holds the DAC's
+linearity, and the trim search only needs it monotonic.
 
 SPAD bias before the 3.3 V rail
 -------------------------------
@@ -191,26 +191,26 @@ extracted pixel.
      - 1.09 mA
      - 1.90 V
      - 13.8 ns
-     - 192 ns
-     - 39.7 ns
+     - 182 ns
+     - 39.9 ns
    * - ss_hot
      - 1.10 mA
      - 1.90 V
      - 14.5 ns
-     - 213 ns
-     - 40.1 ns
+     - 205 ns
+     - 40.2 ns
    * - ss_cold
      - 1.05 mA
      - 1.92 V
      - 14.8 ns
-     - 235 ns
-     - 38.2 ns
+     - 222 ns
+     - 38.4 ns
    * - ff_cold
      - 1.11 mA
      - 1.89 V
      - 12.8 ns
-     - 166 ns
-     - 39.0 ns
+     - 154 ns
+     - 39.3 ns
 
 Times are counted from the start of the 20 ns rail ramp. With the rail
 absent, the avalanche latches and its whole current (about 1.1 mA a pixel)

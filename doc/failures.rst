@@ -454,3 +454,43 @@ CI time over its budget on this machine
    when they ran side by side with other benches, so most of the rise is the
    cost of eight runs at once. Nothing that CI runs has been cut yet, and
    the run stays listed in the pending list.
+
+DAC with rppd degeneration: gm R short of 1 at the first size
+   The first unit resistor was 1,946 um of 0.5 um rppd (1.0 Mohm at tt),
+   sized from a hand estimate of the unit's gm/I of 9 /V at ss_hot. On the
+   DAC's schematic at code 31 (the gm R deck, ``benches/dac_gmr.sp``, on a
+   copy of the schematic with the unit length as a parameter) it gave gm R
+   of 0.85 at ss_hot, 0.89 at tt and 0.91 at ff_cold, because the unit's own
+   gm/I is 7.7 /V at ss_hot and 9.0 /V at tt. Lengths of 2,350 um and
+   2,450 um gave 1.02 and 1.07 at ss_hot. The unit strip is now 2,410 um
+   (1.22 Mohm at tt), which gives 1.05 at ss_hot (``signoff sim
+   studies/holdoff_dac.toml dac_gmr --corner tt,ss_hot,ff_cold
+   --schematic``).
+
+DAC with rppd degeneration: mirror gate kicked by switched units
+   With the resistors in and the bits still switched as before (an off
+   bit's cascode drain pulled to vdd, so its units stopped conducting), the
+   model bench's settling figure rose from 0.0072 LSB to 0.0354 LSB at tt,
+   0.0415 at ss_hot, 0.0432 at ss_cold and 0.0292 at ff_cold (``signoff sim
+   signoff/gannet_quench.toml model``, schematic DAC, extracted pixel). The
+   row dac_settled (0.05 LSB) was met, but with none of the margin that the
+   drawn DAC's wiring had used up before (0.0072 to 0.0556 LSB). On the DAC
+   alone (``dac_steps`` deck, schematic) the smallest step fell from 0.98
+   to 0.87 LSB at tt and 0.83 at ss_cold, every step's current was still
+   falling by up to 3.8 nA in its last 10 ns at tt, and at ff_cold the deck
+   stopped with "timestep too small" at 900 ns on a bit 1 edge. A unit that
+   turns on has to pull its source down 123 mV through its resistor, and
+   that edge reaches the mirror gate through the switching units' gate
+   capacitance. A step from code 0 to code 30 moved the gate by 34 mV, and
+   200 ns later it was still 5 mV off, because it settles through the
+   degenerated reference diode, whose impedance is about 1 + gm R times that
+   of the plain one. Each bit now steers
+   its current to iout or, through a PMOS on the same bit, to vss, so its
+   units conduct at every code, and the charge-return dummies, which only
+   cancelled the units' own switching charge, are gone. The settling figure
+   is now 0.0006 to 0.0016 LSB at the four corners, the smallest step on
+   the DAC alone 0.988 LSB or more at tt, ss_hot and ff_cold, and the DAC
+   draws a constant 5.4 uA, which raises the supply bench from 69.8 uA to
+   71.9 uA at tt. A 100 mV supply step moves the dead time by 0.98% at tt
+   and 0.85% at ss_cold, against 0.94% and 0.81% with the switched units
+   (``supply_step``).
