@@ -1,31 +1,17 @@
 # Level-up shifter layout
 
-import math
 import os
 import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import WIRE, WIRE_SPACE, Device, Drawing, snap, snap_up  # noqa: E402
+
 OUT = globals().get("out", "build/gds/level_up.gds")
 CELL = "level_up"
 
-# Layers
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "boundary": (189, 4),
-}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
-
 # Rules (um)
-GRID = 0.005
-VIA = 0.19
-VIA_END = 0.05
-WIRE = 0.20
-WIRE_SPACE = 0.21
-M1_SPACE = 0.18
-MIN_WIRE_AREA = 0.144
 GAP = 1.24
 WELL_OVER = {"thin": 0.31, "thick": 0.62}
 WELL_SPACE = 1.8
@@ -101,140 +87,10 @@ RAILS = ("vss", "vdd", "vddl")
 PORTS = ["a", "y", "vddl", "vdd", "vss"]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def snap_up(value, step=0.05):
-    return math.ceil(value / step - 1e-6) * step
-
-
-class Drawing:
-
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(CELL)
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.text_index = {name: self.layout.layer(*spec) for name, spec in TEXT.items()}
-        self.wires = []
-
-    def box(self, layer, x1, y1, x2, y2, net=None):
-        shape = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.index[layer]).insert(shape)
-        if layer in TEXT:
-            self.wires.append((layer, shape, net))
-        return shape
-
-    def label(self, layer, x, y, text):
-        self.top.shapes(self.text_index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-    def pcell(self, name, params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            sys.exit("PCell %s is missing; KLAYOUT_PATH must name the kit's klayout folder" % name)
-        return cell
-
-    def place(self, cell, trans):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def cell_boxes(self, cell, layer):
-        index = self.layout.find_layer(*LAYERS[layer])
-        if index is None:
-            return []
-        return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
-
-
-class Device:
-
-    def __init__(self, drawing, name, x, base, flipped=False, clear=0.0):
-        self.name = name
-        self.clear = clear
-        self.kind, self.w, self.l, self.ng = DEVICES[name]
-        self.width = snap(self.w / self.ng)
-        self.left = x
-        self.right = x + Device.extent(name)
-
-        # place the PCell with its active from the rail side
-        params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng}
-        self.trans = pya.DCplxTrans(1, 0, flipped, x, base)
-        cell = drawing.pcell(self.kind, params)
-        drawing.place(cell, self.trans)
-
-        # read stripes and gates from the PCell, which draws a thin PMOS's stripes twice
-        stripes = sorted({round(shape.center().x, 3) for shape in drawing.cell_boxes(cell, "m1")})
-        self.stripes = [("s" if i % 2 == 0 else "d", x) for i, x in enumerate(stripes)]
-        self.gates = [gate.center().x for gate in sorted(drawing.cell_boxes(cell, "poly"),
-                                                          key=lambda shape: shape.left)]
-
-        # put pins at the gap end of the stripes and on the gate contact
-        local = {}
-        for terminal, stripe_x in self.stripes:
-            local.setdefault(terminal, []).append((stripe_x, self.width - 0.145))
-        self.head_x = HEAD_AT.get(name, self.gates[(self.ng - 1) // 2])
-        local["g"] = [(self.head_x, self.width + 0.34)]
-        self.pins = {terminal: [self.point(px, py) for px, py in points]
-                     for terminal, points in local.items()}
-
-    @staticmethod
-    def extent(name):
-        kind, w, l, ng = DEVICES[name]
-        return 0.3 + ng * (l + 0.38)
-
-    @staticmethod
-    def height(name):
-        kind, w, l, ng = DEVICES[name]
-        return w / ng
-
-    @staticmethod
-    def oxide(name):
-        return "thick" if DEVICES[name][0].endswith("HV") else "thin"
-
-    def point(self, x, y):
-        point = self.trans * pya.DPoint(x, y)
-        return (point.x, point.y)
-
-    def local_box(self, drawing, layer, x1, y1, x2, y2, net=None):
-        a = self.point(x1, y1)
-        b = self.point(x2, y2)
-        return drawing.box(layer, a[0], a[1], b[0], b[1], net)
-
-    def draw_head(self, drawing, net):
-        width = self.width
-        left = min(min(self.gates) - self.l / 2, self.head_x - 0.155)
-        right = max(max(self.gates) + self.l / 2, self.head_x + 0.155)
-        if self.l > 0.45:
-            # join long fingers near their inner ends only, because the bar's poly loads the gate
-            left = min(min(self.gates) + self.l / 2, self.head_x) - 0.225
-            right = max(max(self.gates) - self.l / 2, self.head_x) + 0.225
-
-        # join the fingers clear of the active, and of the source contacts under a moved head
-        on_gate = any(abs(self.head_x - gate) < self.l / 2 for gate in self.gates)
-        bottom = width + 0.18 if self.ng > 1 or not on_gate else width
-        self.local_box(drawing, "poly", left, bottom, right, width + 0.49)
-
-        # draw the contact and its pad
-        x, y = self.head_x, width + 0.34
-        self.local_box(drawing, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        self.local_box(drawing, "m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155, net)
-
-    def draw_stripes(self, drawing, nets):
-        for terminal, x in self.stripes:
-            net = nets.get((self.name, terminal))
-            self.local_box(drawing, "m1", x - 0.08, 0, x + 0.08, self.width, net)
-            if net in RAILS:
-                # run into the rail
-                self.local_box(drawing, "m1", x - 0.08, -self.clear - 0.1, x + 0.08, 0, net)
-            else:
-                # pad the via, long enough for the Metal1 area of a narrow device
-                self.local_box(drawing, "m1", x - 0.105, self.width - 0.43, x + 0.105, self.width, net)
-
-
 class Shifter:
 
     def __init__(self):
-        self.drawing = Drawing()
+        self.drawing = Drawing(CELL)
         self.devices = {}
         self.rails = []
         self.nets = self.terminal_nets()
@@ -252,11 +108,15 @@ class Shifter:
 
     @staticmethod
     def row_height(names):
-        return max(Device.height(name) for name in names)
+        return max(Device.height(DEVICES[name]) for name in names)
 
     @staticmethod
     def row_length(names):
-        return sum(Device.extent(name) for name in names) + SLOT_SPACE * (len(names) - 1)
+        return sum(Device.extent(DEVICES[name]) for name in names) + SLOT_SPACE * (len(names) - 1)
+
+    def device(self, name, x, base, flipped, clear):
+        return Device(self.drawing, name, DEVICES[name], x, base, flipped, clear,
+                      swapped=False, head_x=HEAD_AT.get(name))
 
     def zone_starts(self):
         # start each zone's rows clear of the oxide edge and of a well of another net
@@ -316,13 +176,13 @@ class Shifter:
         for (oxide, low, high, rail), (low_x, high_x) in zip(ZONES, starts):
             for names, x, flipped in ((low, low_x, False), (high, high_x, True)):
                 for name in names:
-                    if Device.oxide(name) != oxide:
+                    if Device.oxide(DEVICES[name]) != oxide:
                         sys.exit("device %s is not of the %s zone's oxide" % (name, oxide))
                     if flipped:
-                        self.devices[name] = Device(self.drawing, name, x, high_base, True, CLEAR[rail])
+                        self.devices[name] = self.device(name, x, high_base, True, CLEAR[rail])
                     else:
-                        self.devices[name] = Device(self.drawing, name, x, low_base, False, CLEAR["vss"])
-                    x += Device.extent(name) + SLOT_SPACE
+                        self.devices[name] = self.device(name, x, low_base, False, CLEAR["vss"])
+                    x += Device.extent(DEVICES[name]) + SLOT_SPACE
                 ends.append(x - SLOT_SPACE)
         self.width = snap(max(ends) + EDGE)
         wells.append((ZONES[-1][3], well_left, self.width))
@@ -366,29 +226,8 @@ class Shifter:
 
     def draw_devices(self):
         for device in self.devices.values():
-            device.draw_stripes(self.drawing, self.nets)
+            device.draw_stripes(self.drawing, self.nets, RAILS)
             device.draw_head(self.drawing, self.nets.get((device.name, "g")))
-
-    def via(self, level, x, y):
-        half = VIA / 2
-        self.drawing.box("via%d" % level, x - half, y - half, x + half, y + half)
-
-    def wire(self, layer, x1, y1, x2, y2, net, along_x=None, grow=0):
-        # a straight wire that covers its via ends and has the minimum area,
-        # grown to that area on both ends or only downwards (-1) or upwards (1);
-        # Metal3 runs along x, the other layers along y
-        half = WIRE / 2
-        end = VIA / 2 + VIA_END
-        least = MIN_WIRE_AREA / WIRE + 0.02
-        if along_x is None:
-            along_x = x1 != x2 or (y1 == y2 and layer == "m3")
-        a, b = sorted((x1, x2)) if along_x else sorted((y1, y2))
-        a, b = a - end, b + end
-        if b - a < least:
-            a, b = {-1: (b - least, b), 0: ((a + b - least) / 2, (a + b + least) / 2), 1: (a, a + least)}[grow]
-        if along_x:
-            return self.drawing.box(layer, a, y1 - half, b, y1 + half, net)
-        return self.drawing.box(layer, x1 - half, a, x1 + half, b, net)
 
     def route(self):
         self.label_at = {}
@@ -403,7 +242,7 @@ class Shifter:
             for cluster in self.clusters(pins):
                 self.stubs(cluster, y, net)
             xs = [x for x, _ in pins]
-            self.wire("m3", min(xs), y, max(xs), y, net)
+            self.drawing.wire("m3", min(xs), y, max(xs), y, net)
             self.label_at[net] = ("m3", (min(xs) + max(xs)) / 2, y)
 
     @staticmethod
@@ -421,9 +260,9 @@ class Shifter:
         stubs = []
         for x, pin_y in cluster:
             # grow a short stub into its own row, away from the other row's stubs
-            self.via(1, x, pin_y)
-            stubs.append(self.wire("m2", x, pin_y, x, y, net, grow=-1 if pin_y < self.gap_centre else 1))
-        self.via(2, cluster[0][0], y)
+            self.drawing.via(1, x, pin_y)
+            stubs.append(self.drawing.wire("m2", x, pin_y, x, y, net, grow=-1 if pin_y < self.gap_centre else 1))
+        self.drawing.via(2, cluster[0][0], y)
         for a, b in zip(stubs, stubs[1:]):
             low, high = max(a.bottom, b.bottom), min(a.top, b.top)
             if high > low:
@@ -440,32 +279,6 @@ class Shifter:
             else:
                 sys.exit("net %s has no wire to label" % net)
 
-    def crowded(self):
-        # find wires of different nets closer than their spacing
-        space = {"m1": M1_SPACE, "m2": WIRE_SPACE, "m3": WIRE_SPACE, "m4": WIRE_SPACE}
-        faults = []
-        by_layer = {}
-        for layer, shape, net in self.drawing.wires:
-            if net is not None:
-                by_layer.setdefault(layer, []).append((shape, net))
-        for layer, shapes in by_layer.items():
-            shapes.sort(key=lambda item: item[0].left)
-            for i, (a, net_a) in enumerate(shapes):
-                for b, net_b in shapes[i + 1:]:
-                    if b.left - a.right >= space[layer]:
-                        break
-                    if net_a == net_b:
-                        continue
-                    dx = max(0, b.left - a.right, a.left - b.right)
-                    dy = max(0, b.bottom - a.top, a.bottom - b.top)
-                    if math.hypot(dx, dy) < space[layer] - 1e-6:
-                        faults.append("%s: %s %s and %s %s" % (layer, net_a, a, net_b, b))
-        return faults
-
-    def write(self):
-        os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-        self.drawing.layout.write(OUT)
-
 
 def main():
     shifter = Shifter()
@@ -475,12 +288,12 @@ def main():
     print("drawing nets")
     shifter.route()
     shifter.label()
-    faults = shifter.crowded()
+    faults = shifter.drawing.crowded()
     for fault in faults:
         print("too close: " + fault)
     if faults:
         sys.exit("%d wires too close to another net, nothing written" % len(faults))
-    shifter.write()
+    shifter.drawing.write(OUT)
     print("wrote %s, %.2f um by %.2f um, %.1f um2"
           % (OUT, shifter.width, shifter.height, shifter.width * shifter.height))
 

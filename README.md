@@ -273,7 +273,7 @@ The other model figures (charge 81.076 fC, trigger 0.361 ns, quench 0.683 ns, pa
 
 ## Level shifter layouts
 
-The two level shifters are drawn by `layout/level_up.py` and `layout/level_down.py` in the same way as the pixel, and `make layout` writes `build/gds/level_up.gds` and `build/gds/level_down.gds`. level_up is 10.09 um wide and 9.24 um high (93.2 um2), and level_down is 8.17 um by 7.24 um (59.2 um2).
+The two level shifters are drawn by `layout/level_up.py` and `layout/level_down.py` in the same way as the pixel, and `make layout` writes `build/gds/level_up.gds` and `build/gds/level_down.gds`. Both scripts take their drawing primitives from `layout/primitives.py`: the layer table and rules, snapping, a device from the kit's PCell with its stripes, gate head and pins, a wire, a via, a label and the spacing check. The module places and wires nothing, so each script keeps its own floor plan and routing. level_up is 10.09 um wide and 9.24 um high (93.2 um2), and level_down is 8.17 um by 7.24 um (59.2 um2).
 
 ![level_up layout](doc/level_up_layout.png) ![level_down layout](doc/level_down_layout.png)
 
