@@ -29,7 +29,7 @@ layout:
 picture: layout
 	$(KLAYOUT) -r doc/plot_layout.py
 	$(KLAYOUT) -rd gds=build/gds/holdoff_dac.gds -rd png=doc/holdoff_dac_layout.png \
-	  -rd width=900 -rd height=460 -r doc/plot_layout.py
+	  -rd width=460 -rd height=520 -r doc/plot_layout.py
 	$(KLAYOUT) -rd gds=build/gds/level_up.gds -rd png=doc/level_up_layout.png \
 	  -rd width=500 -rd height=460 -r doc/plot_layout.py
 	$(KLAYOUT) -rd gds=build/gds/level_down.gds -rd png=doc/level_down_layout.png \

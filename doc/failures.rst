@@ -454,3 +454,33 @@ CI time over its budget on this machine
    when they ran side by side with other benches, so most of the rise is the
    cost of eight runs at once. Nothing that CI runs has been cut yet, and
    the run stays listed in the pending list.
+
+Drawn DAC with resistors: a source head left off its via stack
+   In the first drawing with the degeneration resistors, the Metal1 bridge
+   from a resistor's source head to its via stack was drawn between the
+   wrong ends wherever the stack lay on the far side of the head, which left
+   the source ends of bit 3 and bit 4 unconnected. Magic's netlist writer then
+   met an infinite coupling capacitance between each head and its source net
+   and did not finish in 20 minutes (``signoff extract
+   signoff/holdoff_dac.toml holdoff_dac``, stopped). The bridge now spans from
+   the stack to the head on either side, and the extraction takes about a
+   second.
+
+Drawn DAC with resistors: resistor heads beside a neighbour's salicide block
+   The first band stacked the resistor pieces at the segment pitch, each
+   centred on the band, with their heads mostly on the right. A piece's head
+   stands just beyond its salicide block, and wherever two pieces' ends did
+   not line up, the neighbour's block came within 0.2 um of the head: the
+   kit's deck reported 78 errors of Rppd.a, Rppd.c, Rppd.e, Sal.c and Sal.e
+   (``signoff run signoff/holdoff_dac.toml --only drc``). Every boundary
+   between two pieces has a head on each side of it, so two pieces whose
+   heads share a side there must be of exactly equal length. The pieces now
+   have their heads on opposite sides at every boundary, and each steps
+   toward its neighbour's head until the neighbour's block ends at or before
+   its own. This keeps the segment pitch, but the shorter pieces of base and
+   bit 4 sit 7.0 um and 6.0 um off the centre along the segments, and bit 4
+   went from three segments to four so that the band can be mirrored about
+   its centre. The same run found the implants of facing rows 0.1 um apart
+   (pSD.b) and the band's extraction block too near the rows' implant
+   (EXTB.c), now 1.65 um between row bases and 0.95 um between a row and
+   the band.

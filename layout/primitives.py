@@ -65,7 +65,8 @@ class Drawing:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def cell_boxes(self, cell, layer):
-        index = self.layout.find_layer(*LAYERS[layer])
+        # layer is a name from the table or a (layer, datatype) pair
+        index = self.layout.find_layer(*(LAYERS[layer] if isinstance(layer, str) else layer))
         if index is None:
             return []
         return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]

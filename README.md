@@ -209,67 +209,90 @@ The wiring figures of single nets add every capacitance on the net in the extrac
 
 ## Hold-off DAC layout
 
-The hold-off DAC is drawn by `layout/holdoff_dac.py` in the same way as the pixel, and `make layout` writes `build/gds/holdoff_dac.gds` beside the pixel's. The cell is 75.75 um wide and 38.55 um high (2920.2 um2), about 2.6 times the pixel's area. Every mirror group's source is on vdd, so the mirror units run their sources straight into the vdd rail beside their row.
+The hold-off DAC is drawn by `layout/holdoff_dac.py` with the primitives of `layout/primitives.py`, and `make layout` writes `build/gds/holdoff_dac.gds`. The cell is 71.17 um wide and 80.70 um high (5743.0 um2), within the 6,000 um2 that the DAC is allowed with its degeneration resistors. About two thirds of it is the resistor band in the middle.
 
 ![Hold-off DAC layout](doc/holdoff_dac_layout.png)
 
-The 54 mirror units (0.5 um by 3 um) lie in three rows of 18 fingers, and each row is one diffusion. A drain stripe serves the two fingers on either side of it, so the groups are placed in pairs of fingers and interleaved along the rows. Bit 0 and five of the base's thirteen units are single fingers, which close the rows at their drain-stripe ends. Row C holds row A's pairs in reverse order, so that the two rows together are symmetric about the centre of the array. Row B is symmetric in itself except for its centre pair and its ends. A dummy finger tied to vdd stands 1.2 um beyond each end of each row.
+From the bottom, the cell holds a vdd rail, mirror rows A2 and A1, the resistor band, mirror rows B1 and B2, a second vdd rail, the output row of cascodes and dumps, the output channel, the five bit switches and the vss rail. The mirror rows and the band lie in one n-well, and a vdd spine at each side joins the two vdd rails.
 
-| Row | Left end | Pairs, from the left | Right end |
-|---|---|---|---|
-| C (top) | base | bit4 base ref bit2 bit3 ref base bit4 | base |
-| B | base | bit4 bit3 bit4 ref bit1 bit4 bit3 bit4 | bit0 |
-| A (bottom) | base | bit4 base ref bit3 bit2 ref base bit4 | base |
+### Mirror rows
 
-Rows A and B face each other across the lower channel, each with its poly gate bar along its vdd rail and its drains toward the channel. Row C sits on the middle rail, which it shares with row B, and faces the upper channel and the upper row. The upper row holds the cascodes side by side, then the pull-up and the charge-return dummy of each bit under a vdd rail, and the five bit switches under a vss rail. Each mirror net (gate, dbase, dbit0 to dbit4) has a Metal3 track in both channels. The gate tracks are joined by a Metal2 riser in the gap left of the rows, which also picks up the three gate bars. The other six mirror nets rise on Metal2 right of the rows. The upper row is 59 um long and fits above the mirror rows without folding.
+The 54 mirror units (0.5 um by 3 um) are single fingers. Every group's sources go to its own resistor, so a diffusion holds the fingers of one group only: a pair sharing its drain, or a single finger. Neighbouring pieces' stripes are 1.69 um apart, on a grid of a quarter finger. Rows B1 and B2 are rows A1 and A2 turned about the centre of the array, so each group's fingers have their centroid at the centre, except for the two odd units: base's unpaired finger in A1 and bit 0's finger in B1. A dummy finger tied to vdd closes each end of each row.
 
-In both channels the mirror tracks lie between vdd shields over the n-well of the mirror rows. The obit and iout tracks lie between vss shields over the substrate. On a supply step the mirror nets follow vdd while iout and the obit of a bit that is on stay where the pixel holds them, so any coupling between the two groups puts charge into iout. The shields are strapped on Metal4, vdd at the left end and vss at the right.
+| Row | Pieces, from the left (/1 a single finger) |
+|---|---|
+| B2 | bit4 base ref bit4 bit3 base bit4 |
+| B1 | ref bit2 base bit0/1 bit3 bit1/1 bit4 ref/1 |
+| A1 | ref/1 bit4 bit1/1 bit3 base/1 base bit2 ref |
+| A2 | bit4 base bit3 bit4 ref base bit4 |
+
+Each row's gates are joined by a poly bar on the side away from the band, contacted at the row's left end, so that the sources and drains run toward the band. The outer rows are shifted by one grid step against the inner ones and the B rows by 0.42 um against the A rows, so that the Metal2 stubs of all four rows pass each other on their way across the band.
+
+### Resistor band
+
+Each group's rppd is folded with its segments along the rows, at the kit's 0.5 um width and 0.18 um spacing. Every group but bit 4 is drawn as two equal pieces in series, one on each side of the band's centre, and the upper half of the band is the lower half mirrored, so each resistor's centroid lies on the band's centre line. Bit 4 sits alone in the centre, and a dummy segment tied to vdd closes each end of the band.
+
+| Group | l (um) | b | Pieces | Length in the model (um) |
+|---|---|---|---|---|
+| ref | 59.705 | 3 | 2 + 2 segments | 241.00 |
+| base | 45.80 | 3 | 2 + 2 | 185.38 |
+| bit0 | 59.535 | 39 | 20 + 20 | 2409.75 |
+| bit1 | 59.555 | 19 | 10 + 10 | 1204.91 |
+| bit2 | 59.595 | 9 | 5 + 5 | 602.49 |
+| bit3 | 49.60 | 5 | 3 + 3 | 301.24 |
+| bit4 | 37.115 | 3 | 4 | 150.64 |
+
+The schematic's resistors carry the same l and b, and each length in the model, (b + 1) l + 0.727 um b, is within 0.006% of the one that the DAC was sized with. The two pieces of a group are joined by a jumper on a Metal2 lane at one side of the band. A piece's heads stand just beyond its salicide block, so the pieces are drawn with their heads on opposite sides at every boundary, and each piece steps toward its neighbour's head until the neighbour's block ends at or before its own. The shorter pieces of base and bit 4 therefore sit 7.0 um and 6.0 um to one side of the centre. The script prints each group's centroid as it runs.
+
+### Wiring
+
+The wiring runs over the band. Each row's stubs rise on Metal2 to Metal3 tracks: the drains and the gate on tracks near the band's edge on the row's side, two tracks apart with a vdd shield beside the gate track, and the sources on one track for each group, which starts at the group's source head. The drains of both edges are joined and taken up to their cascodes on Metal4, as is the gate, which also picks up every row's gate contact.
+
+Each bit's cascode and dump sit side by side in the output row, and the bit's switch stands above the cascode's drain, so obit runs straight up on Metal2 and each bit line stays in its own slice. The output channel holds, from the output row up, the gate, iref, a vdd shield, a vss shield, the bit lines, a vss shield and iout. The n-well runs under the channel as far as the vdd shield. The cascodes' gate contacts stand left of their sources, away from the drains.
 
 | Port | Layer | Runs |
 |---|---|---|
-| vdd | Metal1 rails over the well taps under rows A and B/C and over the upper PMOS, strapped with the vdd shields on Metal4 at the left end | across the cell |
-| vss | Metal1 rail over the substrate tap of the bit switches, strapped with the vss shields on Metal4 at the right end | right part of the upper row |
-| iref, iout, b0 to b4 | Metal3 tracks of the upper channel | inside the cell |
+| vdd | Metal1 rails across the bottom and under the output row, joined by Metal1 spines at both sides | across the cell |
+| vss | Metal1 rail across the top | across the cell |
+| iref, iout | Metal3 tracks of the output channel | inside the cell |
+| b0 to b4 | Metal3, each bit's piece of the bit-line track | inside the cell |
 
-Keep the gate and iref tracks at the ends of their channels, beside quiet tracks, if you change the floor plan. Every charge that couples into either net settles through the 1 uA reference with a time constant of about 100 ns, which the code steps of the benches do not wait for (see "Drawn DAC: codes disturbed through the reference" in Design failures). iref carries 13.0 fF of wiring, 5.3 fF of it to the bit, obit and dbit nets and at most 0.67 fF to any one of them. The upper row's gate pins (xcref's source and the charge-return dummies' gates) have their own track above iref.
+After a change to the mirror groups or the resistors, edit `GROUPS`, `ROWS` and `RESISTORS`, and give the schematic's resistors the same l and b. The script checks the fingers and segments against the tables and stops if they differ. Then run `make layout` and `signoff extract signoff/holdoff_dac.toml holdoff_dac`, which matches the layout in seconds. As in the other scripts, the script stops, and names the nets, when two wires of different nets come closer than their spacing.
 
-After a change to the mirror groups, edit `GROUPS` and the rows (`ROWS`). The script counts each group's fingers against `GROUPS` and stops if they differ. Then run `make layout` and `signoff extract signoff/holdoff_dac.toml`, which matches the layout in seconds. As in the other scripts, the script stops, and names the nets, when two wires of different nets come closer than their spacing.
+### Sign-off alone
 
 `signoff run signoff/holdoff_dac.toml` checks the DAC alone on the extracted layout at tt, ss_hot and ff_cold. Its one row holds the smallest current step between adjacent codes to at least half the mean step from code 0 to code 31 (`benches/dac_steps.sp`). The codes come from {vdd} sources through 1 kohm and 5 fF with 100 ps edges, the reference from 1 uA with 1 Gohm and 50 fF, and iout drives a copy of the pixel's hbias diode. As in the model bench, the even codes come first and then the odd codes, 100 ns each, so that bit 0 switches only once.
 
 | Figure (extracted, `signoff run signoff/holdoff_dac.toml`) | Value |
 |---|---|
 | DRC | no violation |
-| LVS | 29 devices and 9 ports match |
-| Area | 2920.2 um2 |
-| Wiring capacitance | 433.5 fF in all |
-| Smallest step between adjacent codes | 0.65 LSB at tt, 0.68 at ss_hot, 0.64 at ff_cold, each from code 15 to code 16 |
-| Largest step | 1.32 LSB |
-| iout at code 0 and code 31, tt | 1.302 uA and 4.432 uA |
-| Planted fault (bit 4 group at the width of bit 3) | caught by LVS |
+| LVS | match; the extracted netlist holds 95 devices (75 PMOS, 5 NMOS, 15 rppd pieces, with the dummies) |
+| Area | 5743.0 um2 |
+| Wiring capacitance | 725.1 fF in all |
+| Smallest step between adjacent codes | 0.962 LSB at tt, 0.953 at ss_hot, 0.959 at ff_cold |
 
-The schematic gives each group as many fingers (`ng`) as it has 0.5 um units, as drawn, because a single wide device carries more current per width than the 0.5 um unit of bit 0. The smallest step is the one where bits 0 to 3 turn off together. In a first drawing without shields, whose dbit tracks lay side by side and rose together, the smallest step was 0.79 to 0.85 LSB (from code 29). With the shields, each of those dbit nodes must charge its own tracks against vdd from its own mirror current, which most likely explains the lower figure.
+### In the whole circuit
 
-The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. A copy of it under `build/` gives holdoff_dac its layout and `parasitics = "c"`, as the pixel has. The table compares both at tt (`signoff sim CONFIG deadtime quench supply_step --corner tt` and `signoff sim CONFIG model --corner tt`, each under `/usr/bin/time -v`, on a machine shared with other runs).
+The models configuration, `signoff/gannet_quench.toml`, still simulates the DAC's schematic. A copy of it under `build/` gives holdoff_dac its layout and `parasitics = "c"`, as the pixel has. The table compares both at tt with the extracted pixel and the shifters' schematics (`signoff sim CONFIG BENCH --corner tt`, each under `/usr/bin/time`, on a machine shared with other runs).
 
-| Bench at tt, extracted pixel and shifters | Schematic DAC | Drawn DAC, extracted |
+| Bench at tt | Schematic DAC | Drawn DAC, extracted |
 |---|---|---|
-| deadtime, code 0 and code 31 | 66.744 ns, 22.887 ns | 66.737 ns, 22.865 ns |
+| deadtime, code 0 and code 31 | 66.773 ns, 22.892 ns | 66.750 ns, 22.904 ns |
 | quench, quench time, peak current and reset overlap | 0.684 ns, 1.664 mA, 0 ps | 0.684 ns, 1.664 mA, 0 ps |
-| supply_step, dead time at code 10 with no step | 39.858 ns | 39.852 ns |
-| supply_step, after a 100 mV rise and after a 100 mV drop | 39.574 ns, 40.259 ns | 39.089 ns, 40.916 ns |
-| supply_step, larger shift (row supply_step_shift, at most 2%) | 1.01% | 2.67% |
-| CPU time of the three benches | 46.4 s | 86.2 s |
-| model, LSB current and base units | 0.10006 uA, 13.008 | 0.10059 uA, 12.956 |
-| model, K and t_fixed | 810.28 ns, 4.589 ns | 806.02 ns, 4.589 ns |
-| model, transistor dead time at codes 0, 16 and 31 | 66.744, 32.548, 22.883 ns | 66.736, 32.528, 22.857 ns |
-| model, model dead time at codes 0, 16 and 31 | 66.880, 32.521, 23.000 ns | 66.802, 32.425, 22.925 ns |
-| model, worst error of the model (row model_agreement) | 0.51% | 0.32% |
-| model, DAC current still moving (row dac_settled, at most 0.05 LSB) | 0.0072 LSB | 0.0556 LSB |
-| model, trim code, trimmed dead time and drift | 10, 39.806 ns, 0.485% | 10, 39.700 ns, 0.75% |
-| CPU time of the model bench | 57.9 s | 78.2 s |
+| supply_step, dead time at code 10 with no step | 39.868 ns | 39.866 ns |
+| supply_step, after a 100 mV rise and after a 100 mV drop | 39.707 ns, 40.259 ns | 39.516 ns, 40.527 ns |
+| supply_step, larger shift (row supply_step_shift, at most 2%) | 0.98% | 1.66% (1.58% at ss_cold) |
+| user CPU time of deadtime, quench and supply_step | 48.9 s | 71.0 s |
+| model, LSB current and base units | 0.10009 uA, 13.006 | 0.09999 uA, 13.021 |
+| model, K and t_fixed | 810.07 ns, 4.587 ns | 810.84 ns, 4.587 ns |
+| model, transistor dead time at codes 0, 16 and 31 | 66.774, 32.559, 22.893 ns | 66.772, 32.571, 22.906 ns |
+| model, model dead time at codes 0, 16 and 31 | 66.873, 32.515, 22.995 ns | 66.859, 32.527, 23.006 ns |
+| model, worst error of the model (row model_agreement) | 0.446% | 0.437% |
+| model, DAC current still moving (row dac_settled, at most 0.05 LSB) | 0.0006 LSB | 0.0044 LSB |
+| model, trim code, trimmed dead time and drift | 10, 39.799 ns, 0.50% | 10, 39.809 ns, 0.48% |
+| user CPU time of the model bench | 42.7 s | 58.3 s |
 
-The other model figures (charge 81.076 fC, trigger 0.361 ns, quench 0.683 ns, path 1.355 ns, event width 5.269 ns, saturated period 38.817 ns) come from the pixel and are the same with both DACs. With the drawn DAC the dead times move by 0.03 ns or less, but the DAC misses two of the project's own rows: a 100 mV supply step moves the dead time by 2.67%, and the DAC current still moves by 0.056 LSB in the last 20 ns of a code step. Its 54 extracted mirror fingers, 6 dummies and their wiring also make the whole-circuit benches take about 1.4 to 1.9 times the CPU time. So the DAC is not yet in the models configuration (`signoff/pending` gives the reason).
+With the drawn DAC both of the project's own DAC rows are met at tt. The extra 0.68% of supply-step shift over the schematic comes partly from wiring: in copies of the extraction without them (`extracted` key, outside CI), leaving out the 3.0 fF between the gate and the substrate gives 1.57%, and leaving out the 5.9 fF between iout or obit and the nets that follow vdd gives 1.48%. All of the gate's wiring lies over the n-well, so that capacitance most likely stands for fringe fields that end on the well, and the first part is pessimistic. Apart from supply_step at ss_cold, the other corners and the mismatch samples were not run with the drawn DAC.
 
 ## Level shifter layouts
 
@@ -289,7 +312,7 @@ In level_down, the bus inverter and the keeper are on the left and the logic dri
 | y | Metal3 track in the gap, right part | Metal3 track in the gap, right part |
 | vss | Metal1 rail along the bottom, end to end | Metal1 rail along the bottom, end to end |
 | vddl | Metal1 rail over the left well | Metal1 rail along the top, end to end |
-| vdd | Metal1 rail over the right well | Metal3 over the vddl rail, end to end, connected to nothing inside |
+| vdd | Metal1 rail over the right well | no port |
 
 After a change to `cells/level_up.sp` or `cells/level_down.sp`, edit the script's tables of sizes (`DEVICES`), zones (`ZONES`) and nets (`NETS`), then run `make layout` and `signoff extract signoff/shifters.toml`, which matches both layouts in seconds. As in the other scripts, a net's `at` is its Metal3 track in steps of 0.5 um from the middle of the gap. A net whose stubs start in the NMOS row must run on a lower track than a net whose stubs start in the PMOS row within a wire pitch of them, or the script stops on its spacing check.
 
