@@ -484,3 +484,14 @@ Drawn DAC with resistors: resistor heads beside a neighbour's salicide block
    (pSD.b) and the band's extraction block too near the rows' implant
    (EXTB.c), now 1.65 um between row bases and 0.95 um between a row and
    the band.
+
+Planted DAC fault: the shorter outer rows lost their gate
+   Halving bit 4 in the layout takes two pairs out of rows A2 and B2, and
+   row B2's gate contact then left the one lane that joined it to the gate
+   tracks, so in the first patched copy LVS failed on floating gates
+   (``signoff extract signoff/holdoff_dac.toml holdoff_dac`` after ``make
+   layout``). Each row's gate contact now has its own Metal4 lane to its
+   side's gate track. With the patch applied to the schematic and the layout
+   together, LVS matches and dac_step_min reads -3.63 LSB at tt (``signoff
+   sim signoff/holdoff_dac.toml dac_steps --corner tt``, extracted), against
+   at least 0.5.

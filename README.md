@@ -130,7 +130,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | interlock inverter on the quench gate sized the wrong way round, in the schematic and the layout | `interlock_inverted.patch` | `signoff/gannet_quench.toml` | quench_reset_overlap |
 | search keeps a trial bit at exactly 128 | `keep_at_target.patch` | `signoff/gannet_quench.toml` | logic_bench |
 | hold net's Metal4 riser left out | `hold_riser.patch` | `signoff/pixel.toml` | LVS |
-| DAC bit 4 drawn with the width of bit 3, in the schematic only | `dac_msb_half.patch` | `signoff/holdoff_dac.toml` | LVS |
+| DAC bit 4 drawn with the width of bit 3, in the schematic and the layout, rebuilt by `make layout` | `dac_msb_half.patch` | `signoff/holdoff_dac.toml` | dac_step_min |
 
 ## Benches
 
@@ -150,7 +150,7 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 | flow | stock OpenROAD flow of trim_search, OpenSTA at the slow and fast corners | once | 2.2 min |
 | reset_photon (`signoff/pixel_cases.toml`) | photons swept through the reset, SPAD firing at any sustainable excess bias | 4 corners | 0.8 min |
 | pixel_quench (`signoff/pixel.toml`) | the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault | 3 corners | 0.07 min |
-| dac_steps (`signoff/holdoff_dac.toml`) | the drawn DAC alone at every code, with DRC, LVS, extraction and a planted schematic fault | 3 corners | 0.17 min |
+| dac_steps (`signoff/holdoff_dac.toml`) | the drawn DAC alone at every code, with DRC, LVS, extraction and a planted fault in schematic and layout | 3 corners | 0.17 min |
 | shifter_delay (`signoff/shifters.toml`) | both drawn level shifters alone, level_up into the DAC's bit-4 input and level_down on a 3 ns bus event, with DRC, LVS and extraction | 3 corners | 0.02 min |
 
 The whole `.ci/run` in a clean clone of a8e4679, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 150.9 CPU-minutes of user time and 1.4 of system time (152.3 in all) and 31.4 minutes of wall time. That is over the 150 CPU-minutes that a 2-core CI machine allows, and `signoff/pending` keeps it open. The CPU times a run in the table above were measured on an earlier commit on a quiet machine, and with eight runs side by side the same runs take about a third longer in CPU time (a trim run at tt took 1375 CPU-seconds with the old trim deck and 1100 with the new one when run together with other benches, against 17.6 CPU-minutes for the old deck alone).
@@ -270,6 +270,7 @@ After a change to the mirror groups or the resistors, edit `GROUPS`, `ROWS` and 
 | Area | 5743.0 um2 |
 | Wiring capacitance | 725.1 fF in all |
 | Smallest step between adjacent codes | 0.962 LSB at tt, 0.953 at ss_hot, 0.959 at ff_cold |
+| Planted fault (bit 4 at the width of bit 3, schematic and layout) | caught by dac_step_min, -3.70 to -3.61 LSB |
 
 ### In the whole circuit
 
