@@ -7,16 +7,16 @@
 * Each group has one rppd from vdd to its sources, of the unit resistor divided
 * by the group's units. The unit resistor is 2410 um of 0.5 um strip (1.22 Mohm
 * at tt), whose 123 mV drop gives the unit gm R of 1.05 at ss_hot. The strips
-* lie in the n-well with their bodies on vdd, folded in segments of about 30 um.
+* lie in the n-well with their bodies on vdd, folded in segments of 37 to 60 um.
 * To fold one otherwise, keep its (b + 1) l + 0.727 um b within 0.1%, because
 * bit 4's strip 1% long lowers the step from code 15 to code 16 by 0.09 LSB.
-xrref vdd sref vdd rppd w=0.5u l=29.49u b=7
-xrbase vdd sbase vdd rppd w=0.5u l=30.29u b=5
-xrbit0 vdd sbit0 vdd rppd w=0.5u l=29.405u b=79
-xrbit1 vdd sbit1 vdd rppd w=0.5u l=29.415u b=39
-xrbit2 vdd sbit2 vdd rppd w=0.5u l=29.435u b=19
-xrbit3 vdd sbit3 vdd rppd w=0.5u l=29.47u b=9
-xrbit4 vdd sbit4 vdd rppd w=0.5u l=29.545u b=4
+xrref vdd sref vdd rppd w=0.5u l=59.705u b=3
+xrbase vdd sbase vdd rppd w=0.5u l=45.8u b=3
+xrbit0 vdd sbit0 vdd rppd w=0.5u l=59.535u b=39
+xrbit1 vdd sbit1 vdd rppd w=0.5u l=59.555u b=19
+xrbit2 vdd sbit2 vdd rppd w=0.5u l=59.595u b=9
+xrbit3 vdd sbit3 vdd rppd w=0.5u l=49.6u b=5
+xrbit4 vdd sbit4 vdd rppd w=0.5u l=37.115u b=3
 
 * Mirror the reference and bias the cascodes
 * A group's fingers are its 0.5 um units as drawn, because a single wide
