@@ -1,30 +1,17 @@
 # Pixel layout
 
-import math
 import os
 import sys
 
 import pya
 
-OUT = globals().get("out", "build/gds/pixel.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import WIRE, WIRE_SPACE, Device, Drawing, Resistor, snap  # noqa: E402
 
-# Layers
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "boundary": (189, 4),
-}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+OUT = globals().get("out", "build/gds/pixel.gds")
+CELL = "pixel"
 
 # Rules (um)
-GRID = 0.005
-VIA = 0.19
-VIA_END = 0.05
-WIRE = 0.20
-WIRE_SPACE = 0.21
-M1_SPACE = 0.18
-MIN_WIRE_AREA = 0.144
 GAP = 1.24
 WELL_OVER = 0.62
 
@@ -255,153 +242,22 @@ PORTS = ["anode", "hbias", "sel", "sel_n", "col", "rowline", "colline", "vdd", "
 PROBES = ["sn", "hold", "qn", "sw", "tcap"]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+def part(name):
+    return Resistor if DEVICES[name][0] == "rppd" else Device
 
 
-class Drawing:
-
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("pixel")
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.text_index = {name: self.layout.layer(*spec) for name, spec in TEXT.items()}
-        self.wires = []
-
-    def box(self, layer, x1, y1, x2, y2, net=None):
-        shape = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.index[layer]).insert(shape)
-        if layer in TEXT:
-            self.wires.append((layer, shape, net))
-        return shape
-
-    def label(self, layer, x, y, text):
-        self.top.shapes(self.text_index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-    def pcell(self, name, params, trans):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            sys.exit("PCell %s is missing; KLAYOUT_PATH must name the kit's klayout folder" % name)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell
-
-    def cell_boxes(self, cell, layer):
-        index = self.layout.find_layer(*LAYERS[layer])
-        if index is None:
-            return []
-        return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+def extent(name):
+    return part(name).extent(DEVICES[name])
 
 
-class Device:
-
-    def __init__(self, drawing, name, x, base, flipped=False, clear=0.0):
-        self.name = name
-        self.clear = clear
-        self.kind, self.w, self.l, self.ng = DEVICES[name]
-        if self.kind == "rppd":
-            self.draw_resistor(drawing, x, base)
-        else:
-            self.draw_mos(drawing, x, base, flipped)
-
-    @staticmethod
-    def extent(name):
-        kind, w, l, ng = DEVICES[name]
-        if kind == "rppd":
-            return l + 1.22
-        return 0.3 + ng * (l + 0.38)
-
-    @staticmethod
-    def height(name):
-        kind, w, l, ng = DEVICES[name]
-        return w if kind == "rppd" else w / ng
-
-    def draw_mos(self, drawing, x, base, flipped):
-        # place the PCell with its active from the rail side
-        self.width = snap(self.w / self.ng)
-        params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng}
-        self.trans = pya.DCplxTrans(1, 0, flipped, x, base)
-        cell = drawing.pcell(self.kind, params, self.trans)
-
-        # read stripes and gates from the PCell
-        first, second = ("d", "s") if self.name in SWAPPED else ("s", "d")
-        stripes = sorted(drawing.cell_boxes(cell, "m1"), key=lambda shape: shape.left)
-        self.stripes = [(first if i % 2 == 0 else second, stripe.center().x)
-                        for i, stripe in enumerate(stripes)]
-        self.gates = [gate.center().x for gate in sorted(drawing.cell_boxes(cell, "poly"),
-                                                          key=lambda shape: shape.left)]
-
-        # put pins at the gap end of the stripes and on the gate contact
-        local = {}
-        for terminal, stripe_x in self.stripes:
-            local.setdefault(terminal, []).append((stripe_x, self.width - 0.145))
-        self.head_x = HEAD_AT.get(self.name, self.gates[(self.ng - 1) // 2])
-        local["g"] = [(self.head_x, self.width + 0.34)]
-        self.pins = {terminal: [self.point(px, py) for px, py in points]
-                     for terminal, points in local.items()}
-
-    def point(self, x, y):
-        point = self.trans * pya.DPoint(x, y)
-        return (point.x, point.y)
-
-    def local_box(self, drawing, layer, x1, y1, x2, y2, net=None):
-        a = self.point(x1, y1)
-        b = self.point(x2, y2)
-        return drawing.box(layer, a[0], a[1], b[0], b[1], net)
-
-    def draw_head(self, drawing, net):
-        width = self.width
-        left = min(self.gates) - self.l / 2
-        right = max(self.gates) + self.l / 2
-        if self.l > 0.45:
-            # join long fingers near their inner ends only, because the bar's poly loads the gate
-            left = min(min(self.gates) + self.l / 2, self.head_x) - 0.225
-            right = max(max(self.gates) - self.l / 2, self.head_x) + 0.225
-
-        # join the fingers clear of the active between them
-        bottom = width + 0.18 if self.ng > 1 else width
-        self.local_box(drawing, "poly", left, bottom, right, width + 0.49)
-
-        # draw the contact and its pad
-        x, y = self.head_x, width + 0.34
-        self.local_box(drawing, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        self.local_box(drawing, "m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155, net)
-
-    def draw_stripes(self, drawing, nets):
-        for terminal, x in self.stripes:
-            net = nets.get((self.name, terminal))
-            self.local_box(drawing, "m1", x - 0.08, 0, x + 0.08, self.width, net)
-            if net in RAIL:
-                # run into the rail
-                self.local_box(drawing, "m1", x - 0.08, -self.clear - 0.1, x + 0.08, 0, net)
-            else:
-                # pad the via, long enough for the Metal1 area of a narrow device
-                self.local_box(drawing, "m1", x - 0.105, self.width - 0.43, x + 0.105, self.width, net)
-
-    def draw_resistor(self, drawing, x, base):
-        # lay the body along the column
-        params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "b": "%d" % self.ng}
-        angle = 90 if self.name in TURNED else 270
-        turn = pya.DCplxTrans(1, angle, False, 0, 0)
-        cell = drawing.layout.create_cell("rppd", "SG13_dev", params)
-        heads = sorted(drawing.cell_boxes(cell, "m1"), key=lambda shape: (shape.bottom, shape.left))
-        left = (turn * cell.dbbox()).left
-        low = min((turn * head).bottom for head in heads)
-        self.trans = pya.DCplxTrans(1, angle, False, x - left, base - low)
-        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
-
-        # take terminal 1 at the head before the body
-        self.bbox = self.trans * cell.dbbox()
-        self.heads = {"1": self.trans * heads[0], "2": self.trans * heads[-1]}
-        self.pins = {terminal: [(head.center().x, head.center().y)]
-                     for terminal, head in self.heads.items()}
+def height(name):
+    return part(name).height(DEVICES[name])
 
 
 class Pixel:
 
     def __init__(self):
-        self.drawing = Drawing()
+        self.drawing = Drawing(CELL)
         self.devices = {}
         self.rails = []
         self.regions = {}
@@ -425,11 +281,18 @@ class Pixel:
         return (entry,) if isinstance(entry, str) else tuple(entry)
 
     def row_height(self, entries):
-        return max([Device.height(name) for entry in entries for name in self.group(entry)] + [0])
+        return max([height(name) for entry in entries for name in self.group(entry)] + [0])
 
     def group_extent(self, entry):
         names = self.group(entry)
-        return sum(Device.extent(name) for name in names) + SLOT_SPACE * max(len(names) - 1, 0)
+        return sum(extent(name) for name in names) + SLOT_SPACE * max(len(names) - 1, 0)
+
+    def device(self, name, x, base, flipped=False, clear=0.0):
+        spec = DEVICES[name]
+        if spec[0] == "rppd":
+            return Resistor(self.drawing, name, spec, x, base, turned=name in TURNED)
+        return Device(self.drawing, name, spec, x, base, flipped, clear,
+                      swapped=name in SWAPPED, head_x=HEAD_AT.get(name))
 
     def rail(self, net, bottom):
         drawing = self.drawing
@@ -439,9 +302,8 @@ class Pixel:
         # end the tap inside the n-buried layer that the deck generates
         # under the well
         params = {"w": "%gu" % (CELL_X - 2 * TAP_INSET), "l": "%gu" % TAP}
-        tap = drawing.layout.create_cell("ptap1" if net == "vss" else "ntap1", "SG13_dev", params)
-        drawing.top.insert(pya.DCellInstArray(tap.cell_index(),
-                                              pya.DTrans(TAP_INSET, snap(centre - TAP / 2))))
+        tap = drawing.pcell("ptap1" if net == "vss" else "ntap1", params)
+        drawing.place(tap, pya.DTrans(TAP_INSET, snap(centre - TAP / 2)))
         self.rails.append((net, centre))
         return bottom + RAIL[net]
 
@@ -449,9 +311,9 @@ class Pixel:
         x = EDGE
         top = bottom
         for name in BAND:
-            device = Device(self.drawing, name, x, bottom)
+            device = self.device(name, x, bottom)
             self.devices[name] = device
-            x += Device.extent(name) + SLOT_SPACE
+            x += extent(name) + SLOT_SPACE
             top = max(top, device.bbox.top)
         self.regions["R"] = (bottom + top) / 2
         return top
@@ -479,9 +341,9 @@ class Pixel:
                     if DEVICES[device][0] == "rppd":
                         # centre a resistor in its row, clear of the tap's implant
                         row = low if is_low else high
-                        base = (low_base if is_low else high_base - row) + (row - Device.height(device)) / 2
-                    self.devices[device] = Device(self.drawing, device, at, base, flipped, clear)
-                    at += Device.extent(device) + SLOT_SPACE
+                        base = (low_base if is_low else high_base - row) + (row - height(device)) / 2
+                    self.devices[device] = self.device(device, at, base, flipped, clear)
+                    at += extent(device) + SLOT_SPACE
             x += max(self.group_extent(n), self.group_extent(p)) + SLOT_SPACE
         length = x - SLOT_SPACE + EDGE
         print("pair %s: %.2f um of %.2f along the column" % (name, length, CELL_X))
@@ -522,31 +384,11 @@ class Pixel:
                         x, y = head.center().x, head.center().y
                         drawing.box("m1", x - 0.08, y, x + 0.08, self.nearest_rail(net, y), net)
                 continue
-            device.draw_stripes(drawing, self.nets)
+            device.draw_stripes(drawing, self.nets, RAIL)
             device.draw_head(drawing, self.nets.get((device.name, "g")))
 
     def nearest_rail(self, net, y):
         return min((abs(centre - y), centre) for rail, centre in self.rails if rail == net)[1]
-
-    def via(self, level, x, y):
-        half = VIA / 2
-        self.drawing.box("via%d" % level, x - half, y - half, x + half, y + half)
-
-    def wire(self, layer, x1, y1, x2, y2, net, along_x=None):
-        # a straight wire that covers its via ends and has the minimum area;
-        # Metal3 runs along x, the other layers along y
-        half = WIRE / 2
-        end = VIA / 2 + VIA_END
-        least = MIN_WIRE_AREA / WIRE + 0.02
-        if along_x is None:
-            along_x = x1 != x2 or (y1 == y2 and layer == "m3")
-        a, b = sorted((x1, x2)) if along_x else sorted((y1, y2))
-        a, b = a - end, b + end
-        if b - a < least:
-            a, b = (a + b - least) / 2, (a + b + least) / 2
-        if along_x:
-            return self.drawing.box(layer, a, y1 - half, b, y1 + half, net)
-        return self.drawing.box(layer, x1 - half, a, x1 + half, b, net)
 
     def region_of(self, name):
         if name in BAND:
@@ -571,9 +413,9 @@ class Pixel:
                 for region, terminal, x, y in pins:
                     if terminal == "g":
                         rail = self.nearest_rail(net, y)
-                        self.via(1, x, y)
-                        self.via(1, x, rail)
-                        self.wire("m2", x, y, x, rail, net)
+                        drawing.via(1, x, y)
+                        drawing.via(1, x, rail)
+                        drawing.wire("m2", x, y, x, rail, net)
                 continue
 
             riser = spec.get("riser", spec.get("line"))
@@ -595,7 +437,7 @@ class Pixel:
                 if spec.get("edge"):
                     drawing.box("m3", 0, y - WIRE / 2, CELL_X, y + WIRE / 2, net)
                 else:
-                    self.wire("m3", min(xs), y, max(xs), y, net)
+                    drawing.wire("m3", min(xs), y, max(xs), y, net)
                 trunks.append(y)
                 self.label_at.setdefault(net, ("m3", (min(xs) + max(xs)) / 2, y))
 
@@ -604,10 +446,10 @@ class Pixel:
                 drawing.box("m4", riser - WIRE / 2, 0, riser + WIRE / 2, self.height, net)
                 self.label_at[net] = ("m4", riser, self.height / 2)
             elif riser is not None:
-                self.wire("m4", riser, min(trunks), riser, max(trunks), net)
+                drawing.wire("m4", riser, min(trunks), riser, max(trunks), net)
             if riser is not None:
                 for y in trunks:
-                    self.via(3, riser, y)
+                    drawing.via(3, riser, y)
 
     @staticmethod
     def clusters(points):
@@ -623,9 +465,9 @@ class Pixel:
     def stubs(self, cluster, y, net):
         stubs = []
         for x, pin_y in cluster:
-            self.via(1, x, pin_y)
-            stubs.append(self.wire("m2", x, pin_y, x, y, net))
-        self.via(2, cluster[0][0], y)
+            self.drawing.via(1, x, pin_y)
+            stubs.append(self.drawing.wire("m2", x, pin_y, x, y, net))
+        self.drawing.via(2, cluster[0][0], y)
         for a, b in zip(stubs, stubs[1:]):
             low, high = max(a.bottom, b.bottom), min(a.top, b.top)
             if high > low:
@@ -637,10 +479,10 @@ class Pixel:
             centres = [centre for rail, centre in self.rails if rail == net]
             for centre in centres:
                 for level in (1, 2, 3):
-                    self.via(level, x, centre)
-                self.wire("m2", x, centre, x, centre, net)
-                self.wire("m3", x, centre, x, centre, net, along_x=False)
-            self.wire("m4", x, min(centres), x, max(centres), net)
+                    self.drawing.via(level, x, centre)
+                self.drawing.wire("m2", x, centre, x, centre, net)
+                self.drawing.wire("m3", x, centre, x, centre, net, along_x=False)
+            self.drawing.wire("m4", x, min(centres), x, max(centres), net)
 
     def label(self):
         for net in PORTS + PROBES:
@@ -653,33 +495,10 @@ class Pixel:
             else:
                 sys.exit("net %s has no wire to label" % net)
 
-    def crowded(self):
-        # find wires of different nets closer than their spacing
-        space = {"m1": M1_SPACE, "m2": WIRE_SPACE, "m3": WIRE_SPACE, "m4": WIRE_SPACE}
-        faults = []
-        by_layer = {}
-        for layer, shape, net in self.drawing.wires:
-            if net is not None:
-                by_layer.setdefault(layer, []).append((shape, net))
-        for layer, shapes in by_layer.items():
-            shapes.sort(key=lambda item: item[0].left)
-            for i, (a, net_a) in enumerate(shapes):
-                for b, net_b in shapes[i + 1:]:
-                    if b.left - a.right >= space[layer]:
-                        break
-                    if net_a == net_b:
-                        continue
-                    dx = max(0, b.left - a.right, a.left - b.right)
-                    dy = max(0, b.bottom - a.top, a.bottom - b.top)
-                    if math.hypot(dx, dy) < space[layer] - 1e-6:
-                        faults.append("%s: %s %s and %s %s" % (layer, net_a, a, net_b, b))
-        return faults
-
     def write(self):
         # turn the frame so that the column runs up the page
         self.drawing.top.transform(pya.DCplxTrans(1, 90, False, self.height, 0))
-        os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-        self.drawing.layout.write(OUT)
+        self.drawing.write(OUT)
 
 
 def main():
@@ -691,7 +510,7 @@ def main():
     pixel.route()
     pixel.straps()
     pixel.label()
-    faults = pixel.crowded()
+    faults = pixel.drawing.crowded()
     for fault in faults:
         print("too close: " + fault)
     if faults:

@@ -205,3 +205,42 @@ class Device:
             else:
                 # pad the via, long enough for the Metal1 area of a narrow device
                 self.local_box(drawing, "m1", x - 0.105, self.width - 0.43, x + 0.105, self.width, net)
+
+
+class Resistor:
+    # An rppd from the kit's PCell, given as (PCell, width, length, bends),
+    # turned a quarter so that its body runs along x. Terminal 1 (the PCell's
+    # lower head) lies on the left, or on the right when turned. The resistor
+    # is placed with its left edge at x and its lower head at base.
+
+    def __init__(self, drawing, name, spec, x, base, turned=False):
+        self.name = name
+        self.kind, self.w, self.l, self.bends = spec
+
+        # place the PCell
+        params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "b": "%d" % self.bends}
+        angle = 90 if turned else 270
+        turn = pya.DCplxTrans(1, angle, False, 0, 0)
+        cell = drawing.pcell(self.kind, params)
+        heads = sorted(drawing.cell_boxes(cell, "m1"), key=lambda shape: (shape.bottom, shape.left))
+        left = (turn * cell.dbbox()).left
+        low = min((turn * head).bottom for head in heads)
+        self.trans = pya.DCplxTrans(1, angle, False, x - left, base - low)
+        drawing.place(cell, self.trans)
+
+        # put the pins on the heads
+        self.bbox = self.trans * cell.dbbox()
+        self.heads = {"1": self.trans * heads[0], "2": self.trans * heads[-1]}
+        self.pins = {terminal: [(head.center().x, head.center().y)]
+                     for terminal, head in self.heads.items()}
+
+    @staticmethod
+    def extent(spec):
+        kind, w, l, bends = spec
+        return l + 1.22
+
+    @staticmethod
+    def height(spec):
+        # across a straight body
+        kind, w, l, bends = spec
+        return w

@@ -176,6 +176,8 @@ The SPAD is a bench element (`benches/spad.sp`): breakdown 10 V, excess bias 2.5
 
 The pixel is drawn by `layout/pixel.py` with klayout.db and the kit's PCells, and `make layout` writes `build/gds/pixel.gds`, which is never committed. The cell is 32.0 um along the column and 34.85 um along the row (1115.2 um2), so that eight pixels abut into a column and their column tracks join.
 
+The pixel script, like the other three layout scripts, takes its drawing primitives from `layout/primitives.py`: the layer table and rules, snapping, a MOS device and an rppd resistor from the kit's PCells with their pins, a wire, a via, a label and the spacing check. The module places and wires nothing, so each script keeps its own floor plan and routing.
+
 ![Pixel layout](doc/pixel_layout.png)
 
 The picture is drawn from the GDS by `doc/plot_layout.py` (`make picture`), with the column running up the page. Along the right side lies the one-shot resistor, folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage, the hold and arm latches with the reset timeout, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends. The timer capacitor, an NMOS of two fingers, closes the NMOS mirror's row in place of its second dummy and lies between the mirror and the threshold stage. The PMOS source faces the capacitor's first finger across the gap, so the tcap wire runs only over the second finger to the threshold stage.
@@ -297,7 +299,7 @@ With the drawn DAC both of the project's own DAC rows are met at tt. The extra 0
 
 ## Level shifter layouts
 
-The two level shifters are drawn by `layout/level_up.py` and `layout/level_down.py` in the same way as the pixel, and `make layout` writes `build/gds/level_up.gds` and `build/gds/level_down.gds`. Both scripts take their drawing primitives from `layout/primitives.py`: the layer table and rules, snapping, a device from the kit's PCell with its stripes, gate head and pins, a wire, a via, a label and the spacing check. The module places and wires nothing, so each script keeps its own floor plan and routing. level_up is 10.09 um wide and 9.24 um high (93.2 um2), and level_down is 8.17 um by 7.24 um (59.2 um2).
+The two level shifters are drawn by `layout/level_up.py` and `layout/level_down.py` in the same way as the pixel and with the same primitives, and `make layout` writes `build/gds/level_up.gds` and `build/gds/level_down.gds`. level_up is 10.09 um wide and 9.24 um high (93.2 um2), and level_down is 8.17 um by 7.24 um (59.2 um2).
 
 ![level_up layout](doc/level_up_layout.png) ![level_down layout](doc/level_down_layout.png)
 
