@@ -97,7 +97,7 @@ end
 print delays widths
 
 * hold-off bias of the first and last DACs, settled before the first photon
-let t_settled = t_first - 500n
+let t_settled = t_first - 100n
 meas tran first_early find v(xcolumn.xch0.hbias) at=$&t_settled
 meas tran first_late find v(xcolumn.xch0.hbias) at=$&t_first
 meas tran last_early find v(xcolumn.xch7.hbias) at=$&t_settled
