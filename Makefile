@@ -17,13 +17,16 @@ build/rtl/trim_search_tb.vvp: rtl/trim_search.sv tests/trim_search_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Pixel, DAC and level shifter layouts from their scripts, redrawn every time (GDS is never committed)
+# Pixel, DAC and level shifter layouts from their scripts, redrawn every time (GDS is never committed),
+# and the DAC's extraction with each group's fingers merged into one device, which its configuration simulates
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pixel.py
 	$(KLAYOUT) -r layout/holdoff_dac.py
 	$(KLAYOUT) -r layout/level_up.py
 	$(KLAYOUT) -r layout/level_down.py
+	signoff extract signoff/holdoff_dac.toml holdoff_dac
+	python3 layout/merge_fingers.py build/extracted/holdoff_dac.spice build/pex/holdoff_dac.spice
 
 # Pictures of the layouts for the documents
 picture: layout
