@@ -25,7 +25,7 @@ layout:
 	$(KLAYOUT) -r layout/holdoff_dac.py
 	$(KLAYOUT) -r layout/level_up.py
 	$(KLAYOUT) -r layout/level_down.py
-	signoff extract signoff/holdoff_dac.toml holdoff_dac
+	signoff extract -D dac_netlist= signoff/holdoff_dac.toml holdoff_dac
 	python3 layout/merge_fingers.py build/extracted/holdoff_dac.spice build/pex/holdoff_dac.spice
 
 # Pictures of the layouts for the documents
