@@ -494,3 +494,28 @@ DAC with rppd degeneration: mirror gate kicked by switched units
    71.9 uA at tt. A 100 mV supply step moves the dead time by 0.98% at tt
    and 0.85% at ss_cold, against 0.94% and 0.81% with the switched units
    (``supply_step``).
+
+Merged DAC extraction: signoff extract returns the project's netlist
+   Once ``signoff/holdoff_dac.toml`` named the merged netlist in its
+   ``extracted`` key, ``signoff extract signoff/holdoff_dac.toml
+   holdoff_dac`` in ``make layout`` stopped on a clean build with "FAIL
+   holdoff_dac: extracted of holdoff_dac: there is no file
+   build/pex/holdoff_dac.spice". With the file there, the same command wrote
+   the project's netlist back into ``build/extracted/holdoff_dac.spice``
+   ("extracted by the project"), so the merge would have read its own last
+   output and missed any change to the drawing. The configuration now takes
+   the path from its ``dac_netlist`` entry of ``[vars]``, and ``make layout``
+   runs ``signoff extract -D dac_netlist= signoff/holdoff_dac.toml
+   holdoff_dac``, which writes Magic's netlist ("extracted by Magic").
+
+Merged DAC extraction: no tighter tolerance for the step comparison
+   On the drawing without resistors, dac_step_min at tt came out 0.6481 LSB
+   on Magic's netlist and 0.6431 LSB on the merged one (``signoff sim``
+   of ``dac_steps`` at tt on copies of ``signoff/holdoff_dac.toml`` with and
+   without the ``extracted`` key), while iout at code 31 differed by 0.5 nA
+   of 4.43 uA, the size of the simulator's relative tolerance of 1e-4. Keeping the charge-
+   return dummies unmerged moved the figure only to 0.6437 LSB. The same
+   deck with reltol 1e-5 or 1e-6 stopped at 900 ns on both netlists with
+   "Timestep too small", so the difference could not be resolved further.
+   On the redrawn DAC the two netlists agree within 0.0002 LSB at all three
+   corners.

@@ -327,4 +327,4 @@ The code reaches the DAC before each measurement, so the drawn level_up cannot m
 
 ## Design notes
 
-`doc/holdoff_dac.rst` is the user guide of the hold-off DAC: its design, the degeneration, gm R, compliance and the mismatch study (`make dac_mismatch`). `doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
+`doc/holdoff_dac.rst` is the user guide of the hold-off DAC: its design, the degeneration, gm R, compliance and the mismatch study (`make dac_mismatch`). `doc/cpu_pex.rst` describes the DAC's extraction with each group's fingers merged into one device, which `make layout` writes and `signoff/holdoff_dac.toml` simulates, and its CPU time in the whole-circuit benches. `doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
