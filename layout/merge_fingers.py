@@ -8,7 +8,7 @@ from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-PRINTED = [("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
+PRINTED = [("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -33,7 +33,7 @@ def format_value(value):
 
 
 def read_elements(text):
-    """Logical lines of the netlist, each as (its first physical line's index, its text lines)."""
+    """Logical lines of the netlist, each as (the number of its first line, its lines)."""
     elements = []
     for index, line in enumerate(text.splitlines()):
         if line.startswith("+"):
@@ -51,7 +51,7 @@ def split_words(number, words):
     start = named[0] if named else len(words)
     parameters = {}
     for word in words[start:]:
-        key, equals, value = word.partition("=")
+        key, _, value = word.partition("=")
         if not key or not value or "=" in value:
             raise NetlistError(f"line {number}: can't read the parameter {word!r}")
         parameters[key.lower()] = value
