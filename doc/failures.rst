@@ -454,3 +454,94 @@ CI time over its budget on this machine
    when they ran side by side with other benches, so most of the rise is the
    cost of eight runs at once. Nothing that CI runs has been cut yet, and
    the run stays listed in the pending list.
+
+CI time, attempt 8: benches without the step cap
+   Without its 0.25 ns cap (``.tran 1n {t_end}``, steps of up to 1 ns) a
+   copy of the deadtime bench stopped with "timestep too small" at tt, 20.1
+   ns after the code-31 photon (``signoff sim`` of the copy, extracted
+   pixel, schematic DAC). The last step accepted was 785 ps long and ended
+   with the threshold node at 2.24 V, falling at 0.19 V/ns. In a run that
+   went through, the node fell to 0.1 V within the next 1.2 ns, and the
+   expiry, the hold latch and the reset followed. Newton failed on the step
+   after it and then on every shorter one down to 1.25e-21 s. The SPAD model
+   of attempt 9, which has no XSPICE parts, stopped at the same time, so the
+   SPAD's events are not the cause. Where a run stopped moved with any small
+   change of the settings: the same deck ran through with rshunt at 1e9 or
+   1e11 ohm, with the sparse solver or with pivrel 0.1, and stopped with
+   rshunt at 1e10, 1e12 or 1e15 ohm or pivrel 0.01. A 20 fF load on the
+   threshold node, which slows its snap, let the deadtime bench through, but
+   the quench bench then stopped 1.2 ns after an onset at tt. The threshold
+   stage is therefore not the only place: at xtrtol 12 a long step runs
+   into a fast edge, and once Newton fails there the solver does not
+   recover. With xtrtol 3 and no cap, the deadtime and quench benches ran
+   through at the four corners with rshunt at 1e11, 1e12 and 1e13 ohm (48
+   runs, both SPAD models), with xtrtol 5 two of 16 stopped, and with xtrtol
+   3 and a 10 ns maximum step 6 of 32 stopped in the power-up. Set in each
+   deck's own control section, xtrtol 3 without a cap then took the
+   deadtime bench from 22.2 to 13.7 CPU-seconds and supply_step from 27.9
+   to 16.8 at tt with every block extracted, and both ran at the four
+   corners, but the model bench's DAC deck stopped at ss_cold and ff_cold,
+   each time on the first step after a code edge of its pulse sources, and
+   the quench (29.1 s against 26.9), supply (69.9 against 57.7), column
+   (119.4 against 103.4) and eight-DAC column (295.8 against 244.1) benches
+   cost more, because the CPU time an iteration rose while the iterations
+   stayed (``doc/cpu.rst``). The pixel is left as it is, and every bench
+   keeps its cap.
+
+CI time, attempt 9: a SPAD model without XSPICE parts
+   A SPAD model written with behavioural sources alone held its latch on a
+   state node charged by tanh-switched currents with 10 ps edges, sensed the
+   light and the excess bias through 3 ps lags in place of the gate delays,
+   and counted its avalanches on two holding nodes. With 1 fF state nodes
+   their charge lay under chgtol's 10 fC floor, the truncation test ignored
+   them, and the quench bench read a peak current of 1.867 mA against 1.664
+   mA at tt with the cap (``signoff sim`` of a copy of the bench, extracted
+   pixel). With 1 pF nodes it agreed with the XSPICE model at equal settings
+   (quench and deadtime benches, tt, extracted pixel, no cap):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - quench_ns
+        - peak_ma
+        - code0_ns
+        - code31_ns
+      * - trtol 1, XSPICE model
+        - 0.688
+        - 1.6423
+        - 66.747
+        - 22.890
+      * - trtol 1, behavioural model
+        - 0.690
+        - 1.6413
+        - 66.747
+        - 22.890
+      * - trtol 3, XSPICE model
+        - 0.687
+        - 1.6480
+        - 66.747
+        - 22.887
+      * - trtol 3, behavioural model
+        - 0.689
+        - 1.6460
+        - 66.745
+        - 22.886
+
+   At the present settings (xtrtol 12 and the cap) the XSPICE model reads
+   0.684 ns and 1.6637 mA, 0.6% and 1.3% from its own figures at trtol 1, so
+   a comparison there measures the tolerance more than the model. The column
+   bench was not compared. The model cost more than it saved: at trtol 3
+   without a cap the quench bench took 8,519 points against 7,011 for the
+   XSPICE model, the supply bench stopped at the start of a laser pulse at
+   tt (1.05 us with the extracted pixel, 1.6 us with every block extracted,
+   and also with either lag alone), the model bench's DAC deck stopped on a
+   code edge at tt (as with the XSPICE model at ss_cold), and the eight-DAC
+   column took 278.7 CPU-seconds against 244.1 for the
+   XSPICE model with the cap. The trim bench, which keeps xtrtol 12 for its
+   co-simulation, stopped at 1.11 us with the cap, and at xtrtol 3 without a
+   cap it had not finished after 29 CPU-minutes against 22.8 for the present
+   deck (every block extracted). The XSPICE model's dac_bridge ramp puts a
+   breakpoint at every onset, where the solver restarts with a short step,
+   and that is what keeps the long steps out of the avalanche. The XSPICE
+   model stays.

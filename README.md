@@ -155,6 +155,8 @@ Each bench is a plain ngspice deck in `benches/`, except `trim` and `model`, whi
 
 The whole `.ci/run` in a clean clone of a8e4679, timed with `/usr/bin/time -v` with an empty HOME on this 8-core machine, took 150.9 CPU-minutes of user time and 1.4 of system time (152.3 in all) and 31.4 minutes of wall time. That is over the 150 CPU-minutes that a 2-core CI machine allows, and `signoff/pending` keeps it open. The CPU times a run in the table above were measured on an earlier commit on a quiet machine, and with eight runs side by side the same runs take about a third longer in CPU time (a trim run at tt took 1375 CPU-seconds with the old trim deck and 1100 with the new one when run together with other benches, against 17.6 CPU-minutes for the old deck alone).
 
+`doc/cpu.rst` breaks a CI run down bench by bench, gives each whole-circuit bench's time points, Newton iterations and CPU time with each block as schematic or extracted, and projects a run with every block extracted and eight DACs in the column at about 236 CPU-minutes.
+
 Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The trim bench alone takes a chgtol of 2e-14 and clock edges of 1 ns, which hold its dead times within 0.02 ns at every corner and save about a sixth of its Newton iterations. The attempts that led there are in `doc/failures.rst`.
 
 The calibrate bench takes each trial code through the five level_up shifters from 1.2 V sources through 1 kohm, runs the power-up and four saturating avalanches, and takes the count that a window of 128 cycles of the 25 MHz clock would hold (5120 ns over the settled period, to the nearest whole event). It keeps a trial bit while the count is below 128, and in a sixth step keeps whichever of c and c + 1 has the count nearer 128, the lower on a tie, as trim_search does. Without mismatch at tt, calibrate and trim pick the same code:
@@ -327,4 +329,4 @@ The code reaches the DAC before each measurement, so the drawn level_up cannot m
 
 ## Design notes
 
-`doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes.
+`doc/design_review.rst` keeps the faults found in the plan, how each is covered, and the changes made to the plan during the first cut. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes. `doc/cpu.rst` explains where the CI time goes.
