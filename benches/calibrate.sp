@@ -61,10 +61,12 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 5n {t_end} 0 0.25n
+.tran 1n {t_end}
 .save v(anode) v(cathode) v(record) v(xspad.aval) v(xspad.build)
 
 .control
+* run without a step cap, at xtrtol 3
+set xtrtol=3
 * Each trial stops once the fourth avalanche under the light is under way, so that
 * the onsets of the second to fourth give two settled periods.
 let window_ns = 128 * 40
@@ -95,7 +97,7 @@ while step <= 6
       let k = k + 1
     end
     stop when v(record) > 3.5 when v(xspad.build) > 0.9
-    tran 5n $&t_search 0 0.25n
+    tran 1n $&t_search
     delete all
     let onset_second = 0
     let onset_fourth = 0
@@ -167,7 +169,7 @@ if failed = 0 & final >= 0
     let k = k + 1
   end
   alter vsaturate dc = 0
-  tran 5n $&t_end 0 0.25n
+  tran 1n $&t_end
   let excess = v(cathode) - v(anode) - 10
   meas tran onset when v(xspad.aval)=0.5 rise=1 from=$&t_light
   meas tran armed when excess=2.25 rise=1 from=$&onset

@@ -66,10 +66,12 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rx_load
 
-.tran 1n {t_end} 0 0.25n
+.tran 1n {t_end}
 .save v(anode) v(cathode) v(record) v(xspad.aval) v(vdd)
 
 .control
+* run without a step cap, at xtrtol 3
+set xtrtol=3
 run
 let excess = v(cathode) - v(anode) - 10
 

@@ -35,7 +35,8 @@ How a CI run is spent
 ---------------------
 
 The locked rows fix how often each bench runs: a row with mismatch runs every
-sample, and each planted fault reruns its row at every corner.
+sample, and each planted fault reruns its row at every corner. The table gives
+the benches of commit 1643c25, with the 0.25 ns cap on every deck.
 
 .. list-table::
    :header-rows: 1
@@ -248,64 +249,89 @@ column with ideal hold-off sources has no DAC, so its figure does not move.
 Simulator settings
 ------------------
 
-Every bench runs with gear integration, reltol 1e-4, KLU, xtrtol 12 and a
-maximum step of 0.25 ns. Two ways of running the benches with longer steps
-were tried (``doc/failures.rst``, CI time, attempts 8 and 9), and neither is
-taken:
-
-- Without the 0.25 ns cap, at xtrtol 3, the benches with isolated photons take
-  far fewer points, but the CPU time a point rises, and the runs are not
-  reliable: the model bench's DAC deck stopped at ss_cold and ff_cold.
-- A SPAD model with analog behavioural sources alone agrees with the XSPICE
-  model within 0.5% at equal settings, but it costs more points and stopped
-  the supply and trim benches.
+Every bench runs with gear integration, reltol 1e-4, KLU and xtrtol 12, and
+most of them with a maximum step of 0.25 ns. At xtrtol 12 a longer step can
+run into a fast edge (most often the timer's expiry), and once Newton fails
+there ngspice does not recover and stops with "timestep too small". At xtrtol 3
+the truncation test shortens the step before the edge, and a bench can run
+without the cap (``doc/failures.rst``, CI time, attempt 8). The tighter
+tolerance costs more points at every edge, so it pays only on the benches whose
+time goes into power-up and ramps. The deadtime, supply_step and calibrate
+decks set xtrtol 3 in their own control sections and run without the cap:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, every block extracted, tt
-     - Points
-     - CPU
-     - Without the cap at xtrtol 3: points
-     - CPU
+   * - Bench, tt
+     - View b, cap
+     - View b, xtrtol 3
+     - View d, cap
+     - View d, xtrtol 3
    * - deadtime
-     - 7,012
-     - 22.2 s
-     - 2,940
-     - 13.7 s
+     - 13.9 s, 7,020 points
+     - 9.7 s, 2,959 points
+     - 22.2 s, 7,012 points
+     - 13.7 s, 2,940 points
    * - supply_step
-     - 7,628
-     - 27.9 s
-     - 3,460
-     - 16.8 s
+     - 16.1 s, 7,634 points
+     - 11.2 s, 3,468 points
+     - 27.9 s, 7,628 points
+     - 16.8 s, 3,460 points
+   * - calibrate (a sample)
+     - 65.0 s, 30,613 points
+     - 55.8 s, 15,317 points
+     - 96.9 s, 30,617 points
+     - 72.1 s, 15,270 points
+
+Their dead times move by 0.003 ns at most and the step shift by 0.015
+percentage points. The deadtime and supply_step decks ran at the four corners
+with the setting, the deadtime deck also with rshunt at 1e11 and 1e13 ohm and
+with the planted DAC fault (range_short then reads 26.2 to 27.7 ns and is
+caught). Calibrate ran its eight samples at tt (``signoff sim
+signoff/gannet_quench.toml calibrate --corner tt --samples 8``, 454 CPU-seconds
+against 489 for the capped deck) and one run without mismatch at each other
+corner. Seven samples pick the same code, with dead times within 0.002 ns.
+Sample 7 sits on the rounding of its count: at code 11 its saturating period
+reads 40.811 ns against 40.797 ns with the cap, so the window holds 125 events
+in place of 126, and the search keeps code 12 (38.878 ns) in place of 11
+(40.441 ns). The row trimmed_deadtime then reads 38.878 to 39.720 ns over the
+samples, against 39.052 to 40.441 ns with the capped deck.
+
+The other benches keep the cap, because without it they cost the same or more,
+or did not run through at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, view d, tt
+     - Cap, xtrtol 12
+     - No cap, xtrtol 3
    * - model
-     - 29,742
      - 73.1 s
-     - 13,765
-     - 48.1 s (stopped at ss_cold and ff_cold)
+     - 48.1 s, but the DAC deck stopped at ss_cold and ff_cold
    * - quench
-     - 8,946
      - 26.9 s
-     - 7,014
      - 29.1 s
    * - supply
-     - 13,303
      - 57.7 s
-     - 12,128
      - 69.9 s
    * - column (ideal hold-off sources)
-     - 5,990
      - 103.4 s
-     - 5,325
      - 119.4 s
    * - column8 (eight DACs)
-     - 8,199
-     - 244.1 s
-     - 5,936
-     - 295.8 s
+     - 244.1 s, 8,199 points, 26,781 iterations
+     - 295.8 s, 5,936 points, 26,280 iterations
 
 The power-up and the timer ramps take most of the points that the cap forces,
 but they converge in one or two Newton iterations each. Without the cap the
 same iterations are spent at the edges, and on the column with eight DACs a
-run needs as many iterations (26,280 against 26,781) at a higher CPU time an
-iteration. On the benches that CI runs most, the cap is not the cost.
+run needs as many iterations at a higher CPU time an iteration. On the benches
+that CI runs most, the cap is not the cost. A SPAD model with analog
+behavioural sources alone was tried as well (attempt 9). It agrees with the
+XSPICE model within 0.5% at equal settings, but it takes more points and
+stopped the supply and trim benches, so the XSPICE model stays.
+
+With the three decks changed, the projection falls by 4.8 CPU-minutes to
+about 232 with every block extracted, and by 2.0 to about 150 with the
+extracted pixel alone. The trim bench (91 CPU-minutes) and the column with
+eight DACs (81) are what a run with every block extracted must cut.

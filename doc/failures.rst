@@ -485,8 +485,10 @@ CI time, attempt 8: benches without the step cap
    the quench (29.1 s against 26.9), supply (69.9 against 57.7), column
    (119.4 against 103.4) and eight-DAC column (295.8 against 244.1) benches
    cost more, because the CPU time an iteration rose while the iterations
-   stayed (``doc/cpu.rst``). The pixel is left as it is, and every bench
-   keeps its cap.
+   stayed (``doc/cpu.rst``). The pixel is left as it is. The deadtime,
+   supply_step and calibrate decks, where the setting saves 26 to 40% of the
+   CPU time, now set xtrtol 3 and run without the cap, and the other benches
+   keep it.
 
 CI time, attempt 9: a SPAD model without XSPICE parts
    A SPAD model written with behavioural sources alone held its latch on a
