@@ -532,9 +532,12 @@ CI time, attempt 9: a SPAD model without XSPICE parts
 
    At the present settings (xtrtol 12 and the cap) the XSPICE model reads
    0.684 ns and 1.6637 mA, 0.6% and 1.3% from its own figures at trtol 1, so
-   a comparison there measures the tolerance more than the model. The column
-   bench was not compared. The model cost more than it saved: at trtol 3
-   without a cap the quench bench took 8,519 points against 7,011 for the
+   a comparison there measures the tolerance more than the model. On the
+   column bench at trtol 3 with its cap (two mismatch samples, extracted
+   pixels) the fastest delay read 1.3219 and 1.3192 ns against 1.3225 and
+   1.3196 ns, and the spread 5.4 and 13.4 ps against 5.2 and 13.5 ps, in
+   16% more points (288.5 against 252.9 CPU-seconds for both samples). The
+   model cost more than it saved: at trtol 3 without a cap the quench bench took 8,519 points against 7,011 for the
    XSPICE model, the supply bench stopped at the start of a laser pulse at
    tt (1.05 us with the extracted pixel, 1.6 us with every block extracted,
    and also with either lag alone), the model bench's DAC deck stopped on a
