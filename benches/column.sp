@@ -4,9 +4,11 @@ column: photon-to-output delay at each of eight positions
 .include benches/rails.sp
 .include cells/column.sp
 
-* position k fires at 1 us + 60 ns x k while it alone is selected
-* The first photon waits until the eight DAC references have settled.
-.param t_first = 1u t_step = 60n t_end = 1.5u
+* position k fires at 1 us + 50 ns x k while it alone is selected
+* The first photon waits until the eight DAC references have settled. Each
+* photon comes 10 ns after the hold-off of the one before has expired (about
+* 40 ns at code 10), so no two pixels switch at once.
+.param t_first = 1u t_step = 50n t_end = 1.4u
 .csparam t_first = {t_first} t_step = {t_step}
 
 * one position of the column's surroundings
@@ -15,7 +17,7 @@ column: photon-to-output delay at each of eight positions
 .subckt position anode iref sel sel_n row cathode vddl t_photon=1u
 vlight light 0 pwl(0 0 {t_photon} 0 {t_photon + 10p} 1 {t_photon + 60p} 1 {t_photon + 70p} 0)
 xspad cathode anode light record spad
-vsel sel_src 0 pwl(0 0 {t_photon - 25n} 0 {t_photon - 24.8n} {vdd} {t_photon + 25n} {vdd} {t_photon + 25.2n} 0)
+vsel sel_src 0 pwl(0 0 {t_photon - 20n} 0 {t_photon - 19.8n} {vdd} {t_photon + 20n} {vdd} {t_photon + 20.2n} 0)
 rsel sel_src sel 1k
 bsel_n sel_n_src 0 v = {vdd} - v(sel_src)
 rsel_n sel_n_src sel_n 1k
