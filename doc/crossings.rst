@@ -49,9 +49,8 @@ To repeat every run below, type::
 
    make crossings
 
-It takes about 3 CPU-minutes (1.5 minutes on two cores). Every figure on
-this page comes from that run, with the drawn pixel's extracted wiring
-capacitance and the other blocks on their schematics.
+Every figure on this page comes from that run, with the four drawn blocks
+extracted (the DAC with its fingers merged, as in CI).
 
 Benches
 -------
@@ -104,65 +103,72 @@ Results
      - range_long and range_short met
    * - ss_cold_high
      - quench
-     - quench 0.69 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.69 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 2.75 ns, longest reset 1.16 ns, shortest period 40.7 ns
      - quench_time and peak_current met
    * - ff_hot_low
      - quench
-     - quench 0.73 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.73 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 4.09 ns, longest reset 1.30 ns, shortest period 38.3 ns
      - quench_time and peak_current met
    * - ss_bcs_hot
      - quench
-     - quench 0.96 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.97 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 4.88 ns, longest reset 1.61 ns, shortest period 40.1 ns
      - quench_time and peak_current met
    * - ff_wcs_cold
      - quench
-     - quench 0.54 ns, peak 1.68 mA, overlap 0 ps, 13 saturating cycles
+     - quench 0.54 ns, peak 1.68 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 2.35 ns, longest reset 0.94 ns, shortest period 39.3 ns
      - quench_time and peak_current met
    * - ss_cold_high
      - shifters
-     - level_up 0.48 ns rise, 1.08 ns fall; level_down 0.28 ns rise,
-       1.52 ns fall, event 4.61 ns, one edge
+     - level_up 0.45 ns rise, 1.17 ns fall; level_down 0.29 ns rise,
+       1.52 ns fall, event 4.60 ns, one edge
      - works
    * - ff_hot_low
      - shifters
-     - level_up 0.32 ns rise, 1.26 ns fall; level_down 0.30 ns rise,
-       1.10 ns fall, event 4.22 ns, one edge; static 3.7 nA and 6.4 nA
+     - level_up 0.32 ns rise, 1.36 ns fall; level_down 0.31 ns rise,
+       1.08 ns fall, event 4.19 ns, one edge; static 3.7 nA and 7.3 nA
      - works
    * - ss_bcs_hot
      - shifters
-     - level_up 0.49 ns rise, 1.61 ns fall; level_down 0.47 ns rise,
-       1.58 ns fall, event 4.58 ns, one edge
+     - level_up 0.49 ns rise, 1.77 ns fall; level_down 0.48 ns rise,
+       1.59 ns fall, event 4.58 ns, one edge
      - works
    * - ff_wcs_cold
      - shifters
-     - level_up 0.19 ns rise, 0.73 ns fall; level_down 0.18 ns rise,
-       0.69 ns fall, event 3.83 ns, one edge
+     - level_up 0.19 ns rise, 0.79 ns fall; level_down 0.19 ns rise,
+       0.68 ns fall, event 3.82 ns, one edge
      - works
    * - ss_cold_high
      - dac_sweep
-     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 5.9 ns,
-       MSB step -0.012 LSB from the mean step
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 8.6 ns,
+       MSB step -0.024 LSB from the mean step
      - works, monotonic
    * - ff_hot_low
      - dac_sweep
-     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 6.5 ns,
-       MSB step -0.012 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 9.6 ns,
+       MSB step -0.021 LSB
      - works, monotonic
    * - ss_bcs_hot
      - dac_sweep
-     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 6.4 ns,
-       MSB step -0.011 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 9.5 ns,
+       MSB step -0.021 LSB
      - works, monotonic
    * - ff_wcs_cold
      - dac_sweep
-     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 5.7 ns,
-       MSB step -0.012 LSB
+     - 1.300 uA at code 0, 4.400 uA at code 31, settled in 8.3 ns,
+       MSB step -0.024 LSB
      - works, monotonic
 
 No block stops working or misses a row at a crossing, so no crossing is
 kept as a row. The column bench, the trim bench and the ``reset_photon``
 case were not run at the crossings. The DAC's step from code 15 to code 16
-is 0.99 of the mean step at every crossing. No row holds the DAC's
+is 0.98 of the mean step at every crossing. The reset timeout is at least
+2.5 times the longest normal reset at every crossing, so it never ends a
+normal reset, and it is shorter than a tenth of the shortest period under
+saturating light, in which the next avalanche empties it before it expires. No row holds the DAC's
 linearity, and the trim search only needs it monotonic.
 
 SPAD bias before the 3.3 V rail
@@ -176,7 +182,7 @@ photon arrives at 200 ns. Because the unpowered anode floats up to about
 any excess bias that sustains an avalanche, as a dark count would. The 3.3 V
 rail ramps up at 500 ns, and an isolated photon at 1.5 us checks the pixel
 at code 10. The run is ``make crossings`` at the four locked corners, on the
-extracted pixel.
+four extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -191,25 +197,25 @@ extracted pixel.
      - 1.09 mA
      - 1.90 V
      - 13.8 ns
-     - 182 ns
-     - 39.9 ns
+     - 211 ns
+     - 39.8 ns
    * - ss_hot
      - 1.10 mA
      - 1.90 V
-     - 14.5 ns
-     - 205 ns
+     - 14.6 ns
+     - 233 ns
      - 40.2 ns
    * - ss_cold
      - 1.05 mA
      - 1.92 V
-     - 14.8 ns
-     - 222 ns
+     - 15.0 ns
+     - 259 ns
      - 38.4 ns
    * - ff_cold
      - 1.11 mA
      - 1.89 V
      - 12.8 ns
-     - 154 ns
+     - 182 ns
      - 39.3 ns
 
 Times are counted from the start of the 20 ns rail ramp. With the rail

@@ -5,7 +5,10 @@ The plan of gannet-quench was reviewed before design work by reviewers who
 had no part in it, working concrete cases by hand at the worst corners. A
 second review of the plan added cases C1 and C2, the review of the first
 cut, run whole in a clean clone, added R1 to R6, and the review of the changes
-made after it added H1 to H3. The table keeps each failing
+made after it added H1 to H3. The review of the built macro, read as
+netlists, benches and run records, added B1 to B7, and a reviewer who had no
+part in the design added E1 to E4 from the revised plan, the cells and the
+kit's models. The table keeps each failing
 case, its severity, the fix in the design, and the test or run that covers
 it, with the status of that test in the current build. Every status below is
 on the drawn pixel with its extracted wiring capacitance, in the CI run given
@@ -212,6 +215,95 @@ in the README, unless it names another run.
        Count mode keeps stepping.
      - ``logic`` bench, cases "host write as the count gate opens" and
        "host write as the count gate closes". Met.
+   * - B1
+     - The hold-off DAC had no rppd source degeneration, which the
+       specification asks for, because the first drawing of the resistors
+       came to 22,257 um2.
+     - high
+     - Each mirror group has one folded rppd from vdd to its sources, of
+       the unit resistance (1.22 Mohm, 2,410 um of 0.5 um strip) divided by
+       the group's units, for gm R of at least 1 at ss_hot. The bits steer
+       their current to iout or to vss, so the degenerated units never turn
+       off and a code step does not kick the mirror gate.
+     - STATUS_B1
+   * - B2
+     - The column bench fed its eight pixels from ideal 2.3 uA sources, an
+       ideal source between two of the IP's analog blocks.
+     - high
+     - Each position of the column bench has its own DAC with its own
+       1 uA reference sink through 1 Gohm and 50 fF, and the eight DACs
+       share one code (10) on five level_up instances, as the bench states.
+       The first photon comes at 1 us, after the references settle.
+     - STATUS_B2
+   * - B3
+     - The drawn DAC and level shifters were not in the whole-circuit
+       sign-off.
+     - high
+     - The models configuration gives the pixel, the DAC and both shifters
+       their layouts.
+     - STATUS_B3
+   * - B4
+     - The whole CI run took 152.3 CPU-minutes, over the 150 allowed, before
+       the drawn DAC and shifters were added.
+     - medium
+     - As E2.
+     - As E2.
+   * - B5
+     - Column position 0 read 5 to 36 ps slower than the other seven and
+       alone set the delay spread.
+     - medium
+     - The cause was the bench. Its column line was pulled up by a
+       0.3 um by 10 um PMOS, which left the line near 1.36 V 60 ns after an
+       event. Position 0 fires first and alone found the line at 3 V, so the
+       gate-drain charge of its column pull-down slowed its output inverter.
+       Every bench now ends each statistics line in 45 kohm of rppd to the
+       1.2 V rail, as the tile's receivers would, and the line is back up
+       within a few ns.
+     - STATUS_B5
+   * - B6
+     - The shifter bench loaded level_up with an estimate of the DAC's b4
+       wiring, level_down had an unused vdd port, and the reset timeout's
+       delay was not printed.
+     - low
+     - The shifter bench drives the drawn DAC's b4 input itself.
+       level_down has no vdd port. The quench bench prints the timeout
+       (timeout_ns), the longest normal reset (reset_ns) and the shortest
+       period under saturating light (saturating_period_ns).
+     - STATUS_B6
+   * - B7
+     - Layout was half of all lines with four copies of the drawing
+       helpers, the README was 330 lines, and the column bench was eight
+       hand copies.
+     - low
+     - One module of layout primitives, a shorter README with pages in
+       doc/, and one subcircuit a column position.
+     - Reading; no check.
+   * - E1
+     - The planted DAC faults patched only the schematic, so the extracted
+       benches could not see them.
+     - high
+     - The DAC fault patches the schematic and the layout script together,
+       and every entry of it rebuilds the layout.
+     - STATUS_E1
+   * - E2
+     - With every drawn block extracted, the whole CI run was estimated at
+       260 to 320 CPU-minutes.
+     - high
+     - STATUS_E2_FIX
+     - STATUS_E2
+   * - E3
+     - 40 mV of degeneration gives gm R of about 0.4, not 1.
+     - high
+     - The unit resistor drops 123 mV at tt. gm R is 1.10 at tt, 1.05 at
+       ss_hot and 1.13 at ff_cold.
+     - ``make dac_mismatch``, recorded in the hold-off DAC's page.
+   * - E4
+     - The supply-current target of 50 uA cannot come from the DAC.
+     - low
+     - The target is taken from the pixel's switched capacitance. The
+       steered DAC now draws a constant 5.4 uA.
+     - Row supply_current.
+
 
 Changes to the plan
 -------------------
@@ -245,7 +337,8 @@ estimate from ``.noise``). The review found no fault in the circuit. Its
 runs are not kept in the project. Without degeneration a threshold
 gradient reaches the current undamped (about 0.14 of a step for 1 mV
 across the MSB group), so the drawn mirror interleaves its groups over
-three rows. The kit's models cannot show a gradient.
+three rows. The kit's models cannot show a gradient. The degeneration was
+restored at 123 mV a unit after the review of the built macro (B1 and E3).
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +352,9 @@ three rows. The kit's models cannot show a gradient.
        pixel does not have, and a 1.4 mA mirror from a microamp bias needs a
        ratio above 1000. The resistor sets the avalanche balance near 2.1 V
        with only its own 10% corner spread.
-   * - The DAC's mirror units are one device per bit group, each with one
-       degeneration resistor of the group's width.
+   * - The DAC's mirror units are one device per bit group, written as
+       fingers of its 0.5 um units, each group with one rppd of the unit's
+       resistance divided by its units.
      - The kit scales mismatch with device area, so a group draws the spread
        of its units' sum, and the DAC drops from 113 to 36 devices.
    * - The one-shot starts when the hold latch is set, not on the bare sense
@@ -284,11 +378,15 @@ three rows. The kit's models cannot show a gradient.
        and loosened, it halves the Newton iterations, and the cap keeps the
        solver from stopping where the threshold stage snaps (Design
        failures, CI time).
-   * - The DAC has no source degeneration, and each mirror group is written
-       as fingers of its 0.5 um units.
-     - Drawn, the degeneration resistors (0.5 um by 390 um a unit, about
-       21 mV at the unit current) took 10,500 um2 of a 22,000 um2 cell,
-       twenty times the pixel, and cut the threshold part of the mirror
-       mismatch by only 15 to 20%. Without them the mismatch of the steps is
-       1.39 times larger, which the trim absorbs, and every row of the whole
-       circuit is met as before.
+   * - The DAC's bits steer their current to iout or to vss, where the plan
+       switched each bit's cascode drain to vdd, and the charge-return
+       dummies are gone.
+     - With rppd degeneration a unit that turns on pulls its source down
+       123 mV through its resistor and kicks the mirror gate, which then
+       settles through the degenerated reference for several hundred ns.
+       Steered units conduct at every code. The DAC draws a constant
+       5.4 uA.
+   * - Every statistics line of a bench ends in 45 kohm of rppd to the 1.2 V
+       rail, where the benches had a 0.3 um by 10 um PMOS to vdd.
+     - The weak pull-up left the column line near 1.36 V between events,
+       which made column position 0 slow (B5).

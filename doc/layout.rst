@@ -179,7 +179,7 @@ Each bit's cascode and dump sit side by side in the output row, and the bit's sw
      - inside the cell
 
 
-After a change to the mirror groups or the resistors, edit ``GROUPS``, ``ROWS`` and ``RESISTORS``, and give the schematic's resistors the same l and b. The script checks the fingers and segments against the tables and stops if they differ. Then run ``make layout`` and ``signoff extract signoff/holdoff_dac.toml holdoff_dac``, which matches the layout in seconds. As in the other scripts, the script stops, and names the nets, when two wires of different nets come closer than their spacing.
+After a change to the mirror groups or the resistors, edit ``GROUPS``, ``ROWS`` and ``RESISTORS``, and give the schematic's resistors the same l and b. The script checks the fingers and segments against the tables and stops if they differ. Then run ``make layout``, which draws the layout, matches it (``signoff extract -D dac_netlist= signoff/holdoff_dac.toml holdoff_dac``, in seconds) and writes the merged extraction (``doc/cpu_pex.rst``). As in the other scripts, the script stops, and names the nets, when two wires of different nets come closer than their spacing.
 
 Sign-off alone
 ~~~~~~~~~~~~~~
@@ -208,7 +208,7 @@ Sign-off alone
 In the whole circuit
 ~~~~~~~~~~~~~~~~~~~~
 
-The models configuration, ``signoff/gannet_quench.toml``, still simulates the DAC's schematic. A copy of it under ``build/`` gives holdoff_dac its layout and ``parasitics = "c"``, as the pixel has. The table compares both at tt with the extracted pixel and the shifters' schematics (``signoff sim CONFIG BENCH --corner tt``, each under ``/usr/bin/time``, on a machine shared with other runs).
+The models configuration, ``signoff/gannet_quench.toml``, simulates the DAC's merged extraction in every whole-circuit bench. Before that, a copy of the configuration under ``build/`` gave holdoff_dac its layout and ``parasitics = "c"`` beside the schematic. The table compares both at tt with the extracted pixel and the shifters' schematics (``signoff sim CONFIG BENCH --corner tt``, each under ``/usr/bin/time``, on a machine shared with other runs).
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ In level_down, the bus inverter and the keeper are on the left and the logic dri
 
 After a change to ``cells/level_up.sp`` or ``cells/level_down.sp``, edit the script's tables of sizes (``DEVICES``), zones (``ZONES``) and nets (``NETS``), then run ``make layout`` and ``signoff extract signoff/shifters.toml``, which matches both layouts in seconds. As in the other scripts, a net's ``at`` is its Metal3 track in steps of 0.5 um from the middle of the gap. A net whose stubs start in the NMOS row must run on a lower track than a net whose stubs start in the PMOS row within a wire pitch of them, or the script stops on its spacing check.
 
-``signoff run signoff/shifters.toml`` checks both cells alone on the extracted layouts at tt, ss_hot and ff_cold (``benches/shifter_delay.sp``). level_up is driven from a vddl source through 1 kohm with 100 ps edges into the inputs of the DAC's bit 4 (its switch and its dump PMOS, which steer the bit's 1.6 uA), the 9.7 fF of the drawn DAC's b4 wiring, and 5 fF for the wire between the two cells. level_down receives a 3 ns event from a pixel's output inverter, fed through 1 kohm, through the pixel's transmission gate onto a bus of 70 fF, and drives a logic inverter and 10 fF. Each row holds the slower of the two edges to 2.5 ns, which is about 50% above the schematic's figure at ss_hot, its slowest corner.
+``signoff run signoff/shifters.toml`` checks both cells alone on the extracted layouts at tt, ss_hot and ff_cold (``benches/shifter_delay.sp``). level_up is driven from a vddl source through 1 kohm with 100 ps edges into the b4 input of the drawn DAC itself, on its 1 uA reference and the pixel's hbias diode, with 5 fF for the wire between the two cells. The shifters switch at 1 us, once the DAC's reference has settled. level_down receives a 3 ns event from a pixel's output inverter, fed through 1 kohm, through the pixel's transmission gate onto a bus of 70 fF, and drives a logic inverter and 10 fF. Each row holds the slower of the two edges to 2.5 ns, which is about 50% above the schematic's figure at ss_hot, its slowest corner.
 
 .. list-table::
    :header-rows: 1
@@ -350,9 +350,9 @@ After a change to ``cells/level_up.sp`` or ``cells/level_down.sp``, edit the scr
      - 0.69 (0.70)
 
 
-The table was taken while bit 4 still carried an 8 um by 1.1 um charge-return dummy. On the steered DAC's lighter input, the same bench gives level_up falling edges of 1.12, 1.73 and 0.77 ns at tt, ss_hot and ff_cold (extracted, ``signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold``). Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from ``signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic``.
+Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from ``signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic``.
 
-The models configuration, ``signoff/gannet_quench.toml``, keeps the shifters' schematics. With a copy that gives both shifters their layouts and ``parasitics = "c"``, the whole circuit gives the same figures at tt (``signoff sim CONFIG deadtime quench column supply --corner tt``, one simulation at a time, on the commit that drew the shifters, with the DAC's schematic still holding its resistors):
+The models configuration, ``signoff/gannet_quench.toml``, simulates both shifters extracted. Before that, a copy that gave both shifters their layouts and ``parasitics = "c"`` gave the same figures at tt as their schematics (``signoff sim CONFIG deadtime quench column supply --corner tt``, one simulation at a time, on the commit that drew the shifters, with the DAC's schematic still holding its resistors):
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +383,6 @@ The models configuration, ``signoff/gannet_quench.toml``, keeps the shifters' sc
      - 527.6 s
 
 
-The code reaches the DAC before each measurement, so the drawn level_up cannot move the dead times, and the quench bench measures at the anode, ahead of level_down. The column's event is about 30 ps narrower and 5 ps later through the drawn level_down, and the run takes 4.8% more CPU time, nearly all of it in the column bench (431 s against 454 s). A whole CI run with the drawn shifters in the models configuration took 157.5 CPU-minutes, over the 150 that CI allows, so they stay schematics there (``signoff/pending``).
+The code reaches the DAC before each measurement, so the drawn level_up cannot move the dead times, and the quench bench measures at the anode, ahead of level_down. The column's event is about 30 ps narrower and 5 ps later through the drawn level_down, and the run takes 4.8% more CPU time, nearly all of it in the column bench (431 s against 454 s).
 
 
