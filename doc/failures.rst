@@ -656,3 +656,48 @@ CI time, attempt 9: a SPAD model without XSPICE parts
    breakpoint at every onset, where the solver restarts with a short step,
    and that is what keeps the long steps out of the avalanche. The XSPICE
    model stays.
+
+Column position 0 slow: the bench's column line
+   Position 0 of the column read 5 to 36 ps slower than the other seven in
+   every sample (CI run of a8e4679). On a copy of the column bench without
+   mismatch at tt (extracted pixels, ideal hold-off sources), position 0
+   took 1.3341 ns and the others 1.3257 to 1.3280 ns, and the difference
+   arose between the pixel's pn node and its out node. The column line was
+   pulled up by a 0.3 um by 10 um PMOS, which left it near 1.36 V 60 ns after
+   an event, and only position 0, the first to fire, found it at 2.98 V. The
+   gate-drain charge of its column pull-down then slowed its output
+   inverter. With the line pulled up to 1.2 V through 45 kohm, as a
+   statistics line of the tile is, the eight positions read 1.3293 to
+   1.3309 ns on the same copy. Every bench now ends its statistics lines in
+   ``benches/lines.sp``.
+
+CI time, attempt 10: the DAC's fingers merged
+   Magic extracts each 0.5 um finger of the DAC as a device of its own, 80
+   MOS devices where the schematic has 25. ``layout/merge_fingers.py``
+   merges each group's parallel fingers into one device of the same total
+   width and finger count and keeps every capacitor, and every configuration
+   now simulates that netlist (``doc/cpu_pex.rst``). On the degenerated
+   drawing at tt, deadtime, quench, supply_step, the column with eight DACs
+   and the model bench took 270.8 CPU-seconds in all against 379.9 with
+   Magic's netlist and 250.4 with the schematic, with figures within 9 ps
+   and 0.02% of Magic's netlist. A trim run with every block extracted and
+   the merged DAC took 18.2 CPU-minutes at tt, against 22.8 with the
+   drawing without resistors as Magic extracts it (``signoff sim
+   signoff/gannet_quench.toml trim --corner tt`` on e38b854).
+
+CI time, attempt 11: the column bench with eight DACs
+   With its own DAC at each position, the column bench must wait about 1 us
+   for the eight references to settle (hbias within 0.02 mV of its final
+   value at 1 us at tt, 0.18 mV at 0.8 us), and a run with positions 60 ns
+   apart took 150 CPU-seconds at tt without mismatch (every block
+   extracted, merged DAC), against 109 s for the old bench with ideal
+   sources. The power-up alone took 10,013 of its 26,342 Newton iterations
+   and 65 s. Three changes were tried on copies at tt. A 0.5 ns step cap
+   gave the same delays and 116 s against 143 s with positions 30 ns apart,
+   but stopped with "timestep too small" at 1.128 us at ff_cold. xtrtol 3
+   without a cap cut the points from 8,203 to 5,888, but the Newton
+   iterations stayed (25,907), and the run took 164 s. Positions 30 ns apart
+   let a pixel's hold-off expire during the next position's event, and at
+   ss_cold positions 0 to 2 then read 3 ps slower than positions 3 to 7
+   without mismatch. The bench keeps its cap and fires the positions 50 ns
+   apart, 10 ns after the previous hold-off has expired.
