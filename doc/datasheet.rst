@@ -243,7 +243,7 @@ Dead time against code
 The lines are the model at each corner, with its parameters from that
 corner's block simulations, and the circles are the whole pixel, DAC and
 level_up shifters on transistors at codes 0, 16 and 31 (model bench, CI run
-under Characteristics, extracted pixel). The model bench writes each
+under Characteristics, every block extracted). The model bench writes each
 corner's parameters into ``model_parameters.txt`` and its curve into
 ``model_curve.csv`` in the run folder.
 
@@ -254,7 +254,7 @@ The search measures the saturating period, which is longer than the dead
 time of an isolated photon by the trigger time, the time from re-arm to the
 next avalanche onset under continuous light. The trimmed dead time therefore
 lies that much below 40 ns. The model bench gives the trigger time at each
-corner (extracted pixel):
+corner (every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -265,21 +265,22 @@ corner (extracted pixel):
      - ss_cold
      - ff_cold
    * - Saturating period less dead time
-     - 0.37 ns
-     - 0.83 ns
-     - 0.39 ns
-     - 0.02 ns
+     - 0.38 ns
+     - 0.84 ns
+     - 0.40 ns
+     - 0.04 ns
 
-At tt the calibrate and trim benches both settle at code 10, with a
-saturating period of 40.2 ns and a dead time of 39.87 ns.
+At tt the trim bench settles at code 10, with a saturating period of
+40.20 ns and a dead time of 39.84 ns.
 
 Supply and temperature
 ----------------------
 
 A 100 mV step of VDD with a 1 ns edge in the middle of the hold-off ramp
-moves the dead time by 4.0 ps/mV at tt and 3.1 ps/mV at ss_cold
-(``supply_step`` bench, extracted pixel), 1.01% and 0.82% of the dead time
-for the step. The trimmed drift row takes the code that the model's search
+moves the dead time by 6.6 ps/mV at tt and 6.0 ps/mV at ss_cold
+(``supply_step`` bench, every block extracted), 1.67% and 1.57% of the dead
+time for the step. The tile's supply must therefore hold its noise within
+the hold-off ramp to about 60 mV for 1% of dead time. The trimmed drift row takes the code that the model's search
 picks at 27 C and 3.3 V with each corner's process, and gives its dead time
 at the corner's own temperature and supply:
 
@@ -295,26 +296,26 @@ at the corner's own temperature and supply:
      - 10
      - 11
      - 11
-     - 9
+     - 10
    * - Its dead time at the corner (model)
-     - 39.81 ns
-     - 38.72 ns
+     - 39.79 ns
+     - 38.71 ns
      - 36.94 ns
-     - 40.84 ns
+     - 39.21 ns
    * - Drift from 40 ns
-     - 0.49%
-     - 3.20%
+     - 0.53%
+     - 3.23%
      - 7.65%
-     - 2.10%
+     - 1.98%
 
 Characteristics
 ---------------
 
 Every figure comes from one run of ``.ci/run`` in a clean clone of commit
-a8e4679 (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
-column). Extracted means the drawn pixel with its extracted wiring
-capacitance, with the DAC and the level shifters as schematics. Their
-drawn layouts are checked alone (see Layout). Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
+c20cfca (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
+column). Extracted means the drawn pixel, hold-off DAC and level shifters
+with their extracted wiring capacitance, the DAC with each group's fingers
+merged into one device. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
 (ss_hot), ss at 3.0 V and -20 C (ss_cold), and ff at 3.6 V and -20 C
 (ff_cold).
 
@@ -330,7 +331,7 @@ drawn layouts are checked alone (see Layout). Typical is tt, and the corners are
    * - quench_time
      - at most 1.5 ns
      - 0.684 ns
-     - 0.931 ns (ss_hot)
+     - 0.927 ns (ss_hot)
      - extracted
      - quench
    * - peak_current
@@ -341,38 +342,38 @@ drawn layouts are checked alone (see Layout). Typical is tt, and the corners are
      - quench
    * - range_long (code 0)
      - at least 60 ns
-     - 66.74 ns
-     - 64.06 ns (ss_cold)
+     - 66.75 ns
+     - 64.05 ns (ss_cold)
      - extracted
      - deadtime
    * - range_short (code 31)
      - at most 25 ns
-     - 22.89 ns
-     - 23.65 ns (ss_hot)
+     - 22.88 ns
+     - 23.64 ns (ss_hot)
      - extracted
      - deadtime
    * - trimmed_deadtime
      - 37.6 to 42.4 ns
-     - 39.05 to 40.44 ns, 8 mismatch samples
-     - 39.05 ns (tt)
+     - 39.24 to 40.19 ns, 8 mismatch samples
+     - 39.24 ns (tt)
      - extracted
      - calibrate
    * - delay_spread
      - at most 100 ps
-     - 9.0 to 12.5 ps, 5 samples
-     - 35.7 ps (ss_hot)
+     - 7.8 to 18.7 ps, 5 samples
+     - 34.5 ps (ss_hot)
      - extracted
      - column
    * - supply_current
      - at most 100 uA
-     - 69.8 uA
-     - 69.8 uA (tt only)
-     - extracted pixel
+     - 66.4 uA
+     - 66.4 uA (tt only)
+     - extracted
      - supply
    * - model_agreement
      - at most 5%
-     - 0.49%
-     - 0.54% (ff_cold)
+     - 0.42%
+     - 0.46% (ff_cold)
      - model against extracted
      - model
    * - function_typical, function_corners
@@ -413,14 +414,14 @@ drawn layouts are checked alone (see Layout). Typical is tt, and the corners are
      - flow
    * - trimmed_drift (stretch)
      - at most 10%
-     - 0.49%
+     - 0.53%
      - 7.65% (ss_cold)
      - model
      - model
    * - delay_spread_stretch (stretch)
      - at most 60 ps
-     - 12.5 ps
-     - 35.7 ps (ss_hot)
+     - 18.7 ps
+     - 34.5 ps (ss_hot)
      - extracted
      - column
 
@@ -429,7 +430,7 @@ Quench
 
 .. image:: datasheet_quench.png
 
-An isolated photon at tt (quench bench, extracted pixel). The avalanche
+An isolated photon at tt (quench bench, every block extracted). The avalanche
 current peaks near 1.7 mA as the anode rises, the sense inverter fires the
 quench, and the excess bias is below zero 0.68 ns after onset.
 
@@ -440,7 +441,7 @@ Spread over the eight positions
 
 The photon-to-event delay of each of the eight pixels of a column, from the
 run's mean, for five mismatch samples at each corner (column bench, eight
-extracted pixels on their shared bus).
+extracted pixels on their shared bus, each on its own extracted DAC).
 
 Layout
 ------
@@ -453,10 +454,11 @@ LVS matches (``signoff run signoff/pixel.toml``).
 
 .. image:: holdoff_dac_layout.png
 
-The hold-off DAC is 75.75 um wide and 38.55 um high (2920.2 um2), about
-2.6 times the pixel's area. Its DRC is clean, its LVS matches, and its
-smallest step between adjacent codes is 0.64 to 0.68 of the mean step over
-the corners, extracted (``signoff run signoff/holdoff_dac.toml``).
+The hold-off DAC is 71.17 um wide and 80.70 um high (5743.0 um2), about
+5.1 times the pixel's area, two thirds of it the band of degeneration
+resistors. Its DRC is clean, its LVS matches, and its smallest step between
+adjacent codes is 0.95 to 0.96 of the mean step over the corners, extracted
+(``signoff run signoff/holdoff_dac.toml``).
 
 The curves are drawn by ``doc/plot_datasheet.py`` from the run folders of a
 whole ``signoff run`` (``make plots``), and the layout by

@@ -225,7 +225,10 @@ in the README, unless it names another run.
        the group's units, for gm R of at least 1 at ss_hot. The bits steer
        their current to iout or to vss, so the degenerated units never turn
        off and a code step does not kick the mirror gate.
-     - STATUS_B1
+     - ``make dac_mismatch`` (80 samples at tt, schematic): the worst step's
+       sigma is 0.084 LSB with the resistors against 0.208 LSB without, and
+       gm R of the unit is 1.05 at ss_hot. ``signoff/holdoff_dac.toml`` on
+       the drawing (5,743 um2): dac_step_min 0.953 LSB or more. Met.
    * - B2
      - The column bench fed its eight pixels from ideal 2.3 uA sources, an
        ideal source between two of the IP's analog blocks.
@@ -234,14 +237,17 @@ in the README, unless it names another run.
        1 uA reference sink through 1 Gohm and 50 fF, and the eight DACs
        share one code (10) on five level_up instances, as the bench states.
        The first photon comes at 1 us, after the references settle.
-     - STATUS_B2
+     - Row delay_spread on the column bench with eight DACs: 34.5 ps at
+       ss_hot, the worst of 20 runs. Met.
    * - B3
      - The drawn DAC and level shifters were not in the whole-circuit
        sign-off.
      - high
      - The models configuration gives the pixel, the DAC and both shifters
        their layouts.
-     - STATUS_B3
+     - ``signoff/gannet_quench.toml`` in the CI run given in the README:
+       SIGNOFF PASS with all four blocks extracted, supply_step_shift 1.67%
+       and dac_settled 0.0079 LSB. Met.
    * - B4
      - The whole CI run took 152.3 CPU-minutes, over the 150 allowed, before
        the drawn DAC and shifters were added.
@@ -259,7 +265,9 @@ in the README, unless it names another run.
        Every bench now ends each statistics line in 45 kohm of rppd to the
        1.2 V rail, as the tile's receivers would, and the line is back up
        within a few ns.
-     - STATUS_B5
+     - The column bench without mismatch at tt reads the eight positions
+       within 0.12 ps of each other. With mismatch, position 0 is no
+       longer the slowest in every sample (CI run). Met.
    * - B6
      - The shifter bench loaded level_up with an estimate of the DAC's b4
        wiring, level_down had an unused vdd port, and the reset timeout's
@@ -269,7 +277,11 @@ in the README, unless it names another run.
        level_down has no vdd port. The quench bench prints the timeout
        (timeout_ns), the longest normal reset (reset_ns) and the shortest
        period under saturating light (saturating_period_ns).
-     - STATUS_B6
+     - ``shifters`` configuration (level_up_delay 1.65 ns at ss_hot) and
+       the quench bench: the timeout is 2.35 to 4.87 ns, at least 2.6 times
+       the longest normal reset and under a tenth of the shortest period
+       under saturating light at every corner, and at the four crossings
+       (Crossings). Met.
    * - B7
      - Layout was half of all lines with four copies of the drawing
        helpers, the README was 330 lines, and the column bench was eight
@@ -284,13 +296,20 @@ in the README, unless it names another run.
      - high
      - The DAC fault patches the schematic and the layout script together,
        and every entry of it rebuilds the layout.
-     - STATUS_E1
+     - The three DAC fault entries (range_short, model_agreement,
+       dac_step_min) are caught in the CI run. Met.
    * - E2
      - With every drawn block extracted, the whole CI run was estimated at
        260 to 320 CPU-minutes.
      - high
-     - STATUS_E2_FIX
-     - STATUS_E2
+     - The DAC's extraction with each group's fingers merged (``make
+       layout``), and the deadtime, supply_step and calibrate benches
+       without the step cap. The step cap elsewhere and a SPAD model without
+       XSPICE parts were tried and cost more (Design failures, CI time,
+       attempts 8 to 11).
+     - The whole ``.ci/run``, measured in the README. It stays over 150
+       CPU-minutes on the 8-core machine, and ``signoff/pending`` keeps it
+       open.
    * - E3
      - 40 mV of degeneration gives gm R of about 0.4, not 1.
      - high

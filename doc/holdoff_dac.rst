@@ -223,9 +223,14 @@ noise on the ``hbias`` diode at code 31 is 530 uV rms from 100 Hz to
 In the whole circuit
 --------------------
 
-The models configuration simulates this schematic with the drawn pixel
-and its extracted wiring. Each figure below is from ``signoff sim
-signoff/gannet_quench.toml BENCH --corner CORNERS`` on this schematic.
+The models configuration now simulates the drawn DAC, extracted with each
+group's fingers merged (``doc/cpu_pex.rst``), in every whole-circuit bench,
+and the README gives its figures from the CI run. The table below was taken
+before that, on this schematic with the drawn pixel and its extracted
+wiring (``signoff sim signoff/gannet_quench.toml BENCH --corner CORNERS``).
+Drawn, the DAC moves three figures: supply_step_shift to 1.67% at tt and
+1.57% at ss_cold, dac_settled to 0.0079 LSB at ss_hot, and the supply
+current to 66.4 uA, with the statistics lines now pulled up to 1.2 V.
 
 .. list-table::
    :header-rows: 1

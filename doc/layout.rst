@@ -322,35 +322,35 @@ After a change to ``cells/level_up.sp`` or ``cells/level_down.sp``, edit the scr
      - 59.2 um2
    * - Wiring capacitance
      - 9.0 fF in all, 3.5 fF of it on n1
-     - 5.3 fF in all
+     - 4.8 fF in all
 
 
 .. list-table::
    :header-rows: 1
 
-   * - Delay in ns (extracted, schematic in parentheses)
+   * - Delay in ns (extracted, CI run given in the README)
      - tt
      - ss_hot
      - ff_cold
    * - level_up, rising
-     - 0.29 (0.29)
-     - 0.51 (0.51)
-     - 0.19 (0.19)
+     - 0.22
+     - 0.40
+     - 0.15
    * - level_up, falling (row level_up_delay)
-     - 1.18 (1.08)
-     - 1.83 (1.67)
-     - 0.81 (0.75)
+     - 1.06
+     - 1.65
+     - 0.73
    * - level_down, rising
-     - 0.30 (0.30)
-     - 0.49 (0.48)
-     - 0.19 (0.19)
+     - 0.30
+     - 0.49
+     - 0.19
    * - level_down, falling (row level_down_delay)
-     - 1.03 (1.04)
-     - 1.62 (1.62)
-     - 0.69 (0.70)
+     - 1.02
+     - 1.60
+     - 0.68
 
 
-Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge is 8 to 10% slower. The schematic figures come from ``signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic``.
+Both falling edges are slow by design: level_up's n1 rises only through the weak latch PMOS (0.3 um by 1 um), and level_down's input PMOS has only vddl of gate drive. With the drawn wiring, 3.5 fF of it on n1, level_up's falling edge was 8 to 10% slower than on the schematic when the bench last compared the two (``signoff sim signoff/shifters.toml shifter_delay --corner tt,ss_hot,ff_cold --schematic``, with the earlier DAC's bit 4 as the load).
 
 The models configuration, ``signoff/gannet_quench.toml``, simulates both shifters extracted. Before that, a copy that gave both shifters their layouts and ``parasitics = "c"`` gave the same figures at tt as their schematics (``signoff sim CONFIG deadtime quench column supply --corner tt``, one simulation at a time, on the commit that drew the shifters, with the DAC's schematic still holding its resistors):
 

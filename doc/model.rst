@@ -9,54 +9,53 @@ Model
 .. list-table::
    :header-rows: 1
 
-   * - Parameter (CI run under Results, model bench)
+   * - Parameter (CI run given in the README, model bench, every block extracted)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - t_fixed
-     - 4.59 ns
-     - 5.83 ns
-     - 4.75 ns
-     - 3.83 ns
+     - 4.55 ns
+     - 5.79 ns
+     - 4.71 ns
+     - 3.78 ns
    * - K
-     - 810.4 ns
-     - 789.3 ns
-     - 772.5 ns
-     - 815.2 ns
+     - 811.3 ns
+     - 790.4 ns
+     - 774.0 ns
+     - 815.7 ns
    * - n_base
-     - 13.16
-     - 13.10
-     - 13.17
-     - 13.22
+     - 13.02
+     - 13.01
+     - 13.02
+     - 13.03
    * - i_lsb
      - 0.1000 uA
-     - 0.1001 uA
-     - 0.1001 uA
+     - 0.1000 uA
+     - 0.0999 uA
      - 0.1000 uA
    * - trigger_ns (saturating period less dead time)
-     - 0.369 ns
-     - 0.827 ns
-     - 0.388 ns
-     - 0.022 ns
+     - 0.382 ns
+     - 0.841 ns
+     - 0.395 ns
+     - 0.036 ns
    * - quench_ns
-     - 0.683 ns
-     - 0.923 ns
+     - 0.684 ns
+     - 0.921 ns
      - 0.770 ns
      - 0.541 ns
    * - path_ns (onset to event)
-     - 1.350 ns
-     - 1.944 ns
-     - 1.580 ns
-     - 1.003 ns
+     - 1.354 ns
+     - 1.949 ns
+     - 1.588 ns
+     - 1.005 ns
    * - width_ns (event pulse)
-     - 5.28 ns
-     - 6.38 ns
-     - 5.77 ns
-     - 4.59 ns
+     - 5.27 ns
+     - 6.39 ns
+     - 5.78 ns
+     - 4.57 ns
 
-
-The model's largest error is at code 0, where the straight line puts the DAC current about 1.4% above the transistors' and the dead time that much short. The DAC's MSB step of about -0.55 LSB is the other part of it.
+The model's largest error is at code 31, where its dead time is 0.42% longer than the transistors' at tt (22.975 ns against 22.878 ns) and 0.46% at ff_cold.
 
 Logic bench and flow
 --------------------
