@@ -1,18 +1,18 @@
 # gannet-quench
 
-gannet-quench is an active quench and reset front end for single-photon avalanche diodes, delivered as a hard macro on IHP SG13G2 for the photon-counting tile of a time-of-flight PET detector. Each pixel quenches its SPAD within about a nanosecond, holds it off for a dead time that is trimmed in production to 40 ns, so that it recovers inside one 50 ns period of the tile's 20 MHz laser calibration, and puts a 4 ns event pulse on its column bus. The circuits are hand-written SPICE on the kit's 3.3 V devices, and the trim search is synthesisable SystemVerilog.
+gannet-quench is an active quench and reset front end for single-photon avalanche diodes, delivered as a hard macro on IHP SG13G2 for the photon-counting tile of a time-of-flight PET detector. Each pixel quenches its SPAD within about a nanosecond, holds it off for a dead time that is trimmed in production to 40 ns, so that it recovers inside one 50 ns period of the tile's 20 MHz laser calibration, and puts an event pulse of about 5 ns on its column bus. The circuits are hand-written SPICE on the kit's 3.3 V devices, and the trim search is synthesisable SystemVerilog.
 
 ```
                 12.5 V SPAD bias
                       |
                     SPAD (bench model)
                       | anode
- +--------------------+-------------------------------- pixel ----------------+
- | switch + rppd limiter (also the reset)     sense inverter (trip 1.1 to 1.2 V) |
- | hold latch -> break-before-make -> quench pull-up          arm latch         |
+ +--------------------+-------------------------------- pixel ---------------+
+ | switch + rppd limiter (also the reset)   sense inverter (trip 1.1 to 1.2 V) |
+ | hold latch -> break-before-make -> quench pull-up          arm latch        |
  | hold-off timer: hbias mirror -> PMOS source -> MOS capacitor -> threshold   |
- | reset timeout (about 1.5 ns)                                                |
- | one-shot (4 to 5 ns) -> output inverter -> transmission gate -> col         |
+ | reset timeout (2.4 to 4.9 ns)                                               |
+ | one-shot (4.5 to 6.4 ns) -> output inverter -> transmission gate -> col     |
  |                      -> row and column pull-downs                           |
  +-----^-------------------------------------------------------|---------------+
        | hbias (1.3 to 4.4 uA)                                  | col bus, 8 pixels
