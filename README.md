@@ -7,7 +7,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
                       |
                     SPAD (bench model)
                       | anode
- +--------------------+-------------------------------- pixel ---------------+
+ +--------------------+-------------------------------- pixel -----------------+
  | switch + rppd limiter (also the reset)   sense inverter (trip 1.1 to 1.2 V) |
  | hold latch -> break-before-make -> quench pull-up          arm latch        |
  | hold-off timer: hbias mirror -> PMOS source -> MOS capacitor -> threshold   |
