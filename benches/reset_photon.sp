@@ -8,10 +8,14 @@ iref iref 0 pwl(0 0 {t_vdd} 0 {t_vddl} 1u)
 rref iref 0 1g
 cref iref 0 50f
 
-* 100 ps photons every 370 ps from 1 us to 1.4 us, so that they land at every phase of the reset
-.param t_on = 1u t_off = 1.4u t_end = 1.56u
+* 100 ps photons every 370 ps from 1 us to 1.4 us, so that they land at every
+* phase of the reset, then light that stays on for 100 ns, which fires the SPAD
+* as each reset begins
+.param t_on = 1u t_off = 1.4u t_dark = 1.5u t_end = 1.66u
 .csparam t_on = {t_on} t_off = {t_off} t_end = {t_end}
-vlight light 0 pulse(0 1 {t_on} 10p 10p 100p 370p 1081)
+vtrain train 0 pulse(0 1 {t_on} 10p 10p 100p 370p 1081)
+vsteady steady 0 pwl(0 0 {t_off} 0 {t_off + 10p} 1 {t_dark} 1 {t_dark + 10p} 0)
+blight light 0 v = max(v(train), v(steady))
 xspad cathode anode light record spad vtrig=0.05
 
 * hold-off bias at code 10, bits tied through 10 kohm
@@ -46,6 +50,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .tran 1n {t_end} 0 0.25n
 .save v(anode) v(cathode) v(record) v(event_count) v(xspad.aval) v(xspad.build) v(xpix.hold) v(xpix.sn)
++ v(xpix.sw) v(vdd)
 
 .control
 run
@@ -53,9 +58,14 @@ let excess = v(cathode) - v(anode) - 10
 let current_ma = v(xspad.aval) * v(xspad.build) * (excess + abs(excess)) / 2 / 500 * 1000
 
 * static sense trip on the slow ramp
-meas tran trip_v find v(anode) when v(xpix.sn)=1.65 fall=1 from=750n to=801n
+meas tran rail_trip find v(vdd) at=750n
+let half_trip = rail_trip / 2
+meas tran trip_v find v(anode) when v(xpix.sn)=$&half_trip fall=1 from=750n to=801n
 
 * sort the avalanches: armed, in the reset, or inside a quench already under way
+* A pixel that has set its hold or opened its switch has its event under way.
+meas tran rail find v(vdd) at=$&t_on
+let half = rail / 2
 meas tran avalanches find v(record) at=$&t_end
 meas tran still_on find v(xspad.aval) at=$&t_end
 let n = avalanches
@@ -63,18 +73,39 @@ let k = 1
 let armed = 0
 let in_reset = 0
 let balance = 10
+let slowest = 0
+let unquenched = 0
 while k <= n
   meas tran onset when v(xspad.aval)=0.5 rise=$&k
+
+  * onset to excess bias at or below zero, every avalanche
+  let quenched = -1
+  meas tran quenched when excess=0 fall=1 from=$&onset
+  if quenched > onset
+    if quenched - onset > slowest
+      let slowest = quenched - onset
+    end
+  else
+    let unquenched = unquenched + 1
+  end
   meas tran hold_then find v(xpix.hold) at=$&onset
-  if hold_then < 1.65
+  meas tran switch_then find v(xpix.sw) at=$&onset
+  if hold_then < half & switch_then > half
     let armed = armed + 1
-    let probe = onset + 1n
-    meas tran hold_later find v(xpix.hold) at=$&probe
-    if hold_later < 1.65
-      meas tran level find v(anode) at=$&probe
-      let in_reset = in_reset + 1
-      if level < balance
-        let balance = level
+
+    * An avalanche that starts at 2 V or more in the reset falls to its
+    * balance with the pair and stays there until the switch opens.
+    meas tran level_then find v(anode) at=$&onset
+    if level_then >= 2
+      let settled = onset + 0.2n
+      let opened = -1
+      meas tran opened when v(xpix.sw)=$&half fall=1 from=$&onset
+      if opened > settled
+        meas tran level min v(anode) from=$&settled to=$&opened
+        let in_reset = in_reset + 1
+        if level < balance
+          let balance = level
+        end
       end
     end
   end
@@ -96,5 +127,9 @@ if in_reset > 0
 end
 meas tran peak max current_ma from=$&t_on
 echo "reset_peak_ma = $&peak"
+if unquenched = 0 & n > 0
+  let reset_quench_ns = slowest * 1e9
+  echo "reset_quench_ns = $&reset_quench_ns"
+end
 .endc
 .end
