@@ -78,8 +78,8 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_bcs_hot,ff_wcs_cold
 
 crossings:
-	@echo "crossings: deadtime, quench, shifters and dac_sweep at $(CROSSING_CORNERS)"
-	signoff sim $(CROSSINGS) deadtime quench shifters dac_sweep --corner $(CROSSING_CORNERS) -j 2 \
+	@echo "crossings: deadtime, quench, reset_photon, shifters and dac_sweep at $(CROSSING_CORNERS)"
+	signoff sim $(CROSSINGS) deadtime quench reset_photon shifters dac_sweep --corner $(CROSSING_CORNERS) -j 2 \
 	  --out build/signoff/crossings.blocks
 	@echo "crossings: SPAD bias before the 3.3 V rail at the four corners"
 	signoff sim $(CROSSINGS) bias_first --corner tt,ss_hot,ss_cold,ff_cold -j 2 \

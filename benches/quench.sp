@@ -72,16 +72,25 @@ while k <= total
   let k = k + 1
 end
 
+* dead time of the isolated photon
+meas tran first_onset when v(xspad.aval)=0.5 rise=1
+let first_armed = -1
+meas tran first_armed when excess=2.25 rise=1 from=$&first_onset
+if first_armed > first_onset
+  let deadtime_ns = (first_armed - first_onset) * 1e9
+  echo "deadtime_ns = $&deadtime_ns"
+end
+
 * reset timeout against a normal reset and the saturating period
-* The reset starts when held falls at the end of the hold. The timeout must
-* outlast the longest normal reset (held falling to the anode below the sense
-* trip) and must expire well inside the shortest period under saturating light.
-* It fires only after the isolated photon, because under the light the next
-* avalanche empties it first.
+* Both run from the switch closing at the end of a hold. When the timeout
+* expires, the anode of a normal reset must be well below the stall gate's trip.
 meas tran rail find v(vdd) at=$&t_photon
 let half = rail / 2
 let timeout = -1
-meas tran timeout trig v(xpix.held) val=$&half fall=1 td=$&t_photon targ v(xpix.timeout) val=$&half rise=1 td=$&t_photon
+meas tran timeout trig v(xpix.sw) val=$&half rise=1 td=$&t_photon targ v(xpix.timeout) val=$&half rise=1 td=$&t_photon
+let timeout_at = -1
+meas tran timeout_at when v(xpix.timeout)=$&half rise=1 td=$&t_photon
+meas tran timeout_anode find v(anode) at=$&timeout_at
 let longest_reset = 0
 let shortest_period = 1
 let resets = 0
@@ -89,7 +98,7 @@ let k = 1
 while k < total
   meas tran onset when v(xspad.aval)=0.5 rise=$&k
   let reset = -1
-  meas tran reset trig v(xpix.held) val=$&half fall=1 td=$&onset targ v(xpix.sn) val=$&half rise=1 td=$&onset
+  meas tran reset trig v(xpix.sw) val=$&half rise=1 td=$&onset targ v(xpix.sn) val=$&half rise=1 td=$&onset
   if reset > 0
     let resets = resets + 1
     if reset > longest_reset
@@ -106,11 +115,12 @@ while k < total
   end
   let k = k + 1
 end
-if timeout > 0 & resets = total - 1
+if timeout > 0 & timeout_at > 0 & resets = total - 1
   let timeout_ns = timeout * 1e9
   let reset_ns = longest_reset * 1e9
   let period_ns = shortest_period * 1e9
   echo "timeout_ns = $&timeout_ns"
+  echo "timeout_anode_v = $&timeout_anode"
   echo "reset_ns = $&reset_ns"
   echo "saturating_period_ns = $&period_ns"
 end

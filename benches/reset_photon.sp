@@ -75,6 +75,8 @@ let in_reset = 0
 let balance = 10
 let slowest = 0
 let unquenched = 0
+let steady_last = 0
+let steady_period = 0
 while k <= n
   meas tran onset when v(xspad.aval)=0.5 rise=$&k
 
@@ -106,6 +108,14 @@ while k <= n
         if level < balance
           let balance = level
         end
+
+        * under the light that stays on, one reset's onset to the next
+        if onset > t_off
+          if steady_last > 0
+            let steady_period = onset - steady_last
+          end
+          let steady_last = onset
+        end
       end
     end
   end
@@ -127,6 +137,10 @@ if in_reset > 0
 end
 meas tran peak max current_ma from=$&t_on
 echo "reset_peak_ma = $&peak"
+if steady_period > 0
+  let steady_period_ns = steady_period * 1e9
+  echo "steady_period_ns = $&steady_period_ns"
+end
 if unquenched = 0 & n > 0
   let reset_quench_ns = slowest * 1e9
   echo "reset_quench_ns = $&reset_quench_ns"

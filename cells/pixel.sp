@@ -48,25 +48,40 @@ xqn_p qn qon vdd vdd sg13_hv_pmos w=1u l=0.45u
 xqf_n qoff qn vss vss sg13_hv_nmos w=0.3u l=0.9u
 xqf_p qoff qn vdd vdd sg13_hv_pmos w=2u l=0.45u
 
-* arm latch, set once the anode is below the trip or by the reset timeout
+* arm latch, set once the anode is below the trip or by a stalled reset
 xd_n1 dn sn vss vss sg13_hv_nmos w=1.5u l=0.45u
-xd_n2 dn timeout vss vss sg13_hv_nmos w=0.5u l=0.45u
+xd_n2 dn stall vss vss sg13_hv_nmos w=1.5u l=0.45u
 xd_n3 dn arm vss vss sg13_hv_nmos w=0.5u l=0.45u
 xd_p1 dn_m1 sn vdd vdd sg13_hv_pmos w=2u l=0.45u
-xd_p2 dn_m2 timeout dn_m1 vdd sg13_hv_pmos w=2u l=0.45u
+xd_p2 dn_m2 stall dn_m1 vdd sg13_hv_pmos w=2u l=0.45u
 xd_p3 dn arm dn_m2 vdd sg13_hv_pmos w=2u l=0.45u
 xa_n1 arm held vss vss sg13_hv_nmos w=1u l=0.45u
 xa_n2 arm dn vss vss sg13_hv_nmos w=1u l=0.45u
 xa_p1 arm_m held vdd vdd sg13_hv_pmos w=3u l=0.45u
 xa_p2 arm dn arm_m vdd sg13_hv_pmos w=3u l=0.45u
 
-* reset timeout, slow to rise after the hold ends and quick to fall
-xto_n to_c held vss vss sg13_hv_nmos w=0.5u l=0.45u
-xto_p to_c held vdd vdd sg13_hv_pmos w=0.3u l=6u  ; starved, about 1.5 ns
-xto1_n to_b to_c vss vss sg13_hv_nmos w=0.5u l=0.45u
-xto1_p to_b to_c vdd vdd sg13_hv_pmos w=1u l=0.45u
-xto2_n timeout to_b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xto2_p timeout to_b vdd vdd sg13_hv_pmos w=1u l=0.45u
+* reset timeout, run from the switch closing and cleared by the hold
+* An rppd RC, so that it tracks the anode's own fall through the limiter over
+* process, temperature and supply.
+xto_p to_c hb vdd vdd sg13_hv_pmos w=1u l=0.45u
+xto_n to_c sw to_r vss sg13_hv_nmos w=1u l=0.45u
+xto_r to_r vss vss rppd w=0.5u l=5.5u b=2  ; about 1.5 times the anode's fall below the stall trip
+xto_c vss to_c vss vss sg13_hv_nmos w=1.5u l=1.5u
+xto1_n timeout to_c vss vss sg13_hv_nmos w=1u l=0.45u
+xto1_p timeout to_c vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* stalled reset: a photon fired the SPAD while the switch pulled the anode
+* down, and the avalanche holds it above the trip. Once the timeout has run,
+* an anode still above about 1.4 V opens the switch and starts the quench at
+* once, and sets the arm latch so that the hold follows.
+xst_n1 stall_n timeout stall_m vss sg13_hv_nmos w=3u l=0.45u
+xst_n2 stall_m anode vss vss sg13_hv_nmos w=0.7u l=0.45u  ; with xst_p2 sets the 1.3 to 1.6 V trip
+xst_p1 stall_n timeout vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xst_p2 stall_n anode vdd vdd sg13_hv_pmos w=1.2u l=0.45u
+xsi_n stall stall_n vss vss sg13_hv_nmos w=1.5u l=0.45u
+xsi_p stall stall_n vdd vdd sg13_hv_pmos w=3u l=0.45u
+xw_n3 sw stall vss vss sg13_hv_nmos w=4u l=0.45u  ; beats the switch's pull-up pair
+xhn_s hold_b stall vss vss sg13_hv_nmos w=4u l=0.45u
 
 * hold-off current turned around
 xtd hbias hbias vss vss sg13_hv_nmos w=1u l=4u  ; about 1 V at 2 uA, long for matching

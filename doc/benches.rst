@@ -51,9 +51,13 @@ Each bench is a plain ngspice deck in ``benches/``, except ``trim`` and ``model`
      - once
      - 4.1 min
    * - reset_photon (``signoff/pixel_cases.toml``)
-     - photons swept through the reset, SPAD firing at any sustainable excess bias
+     - photons swept through the reset, then 100 ns of light that stays on, SPAD firing at any sustainable excess bias; onset to quench of every avalanche, events, peak current and balance
      - 4 corners
      - 1.1 min
+   * - calibrate_any (``signoff/pixel_cases.toml``)
+     - as calibrate, with a SPAD that fires at any sustainable excess bias
+     - 8 samples at tt
+     - 0.98 min
    * - pixel_quench (``signoff/pixel.toml``)
      - the pixel alone on a fixed hold-off current, with DRC, LVS, extraction and a planted layout fault
      - 3 corners
@@ -73,7 +77,7 @@ CI_TIME_DOC
 
 Every bench runs with gear integration, reltol 1e-4, KLU, a 0.25 ns step cap and xtrtol 12 (the circuits with the SPAD model's XSPICE parts would otherwise run with a trtol of 1), and with a 1 Tohm shunt on every node for the resistor bodies that the extraction leaves without a DC path. The deadtime, supply_step and calibrate benches instead set xtrtol 3 and run without the cap, which saves them a quarter to two fifths of their CPU time (``doc/cpu.rst``). The trim bench alone takes a chgtol of 2e-14 and clock edges of 1 ns, which hold its dead times within 0.02 ns at every corner and save about a sixth of its Newton iterations. The attempts that led there are in ``doc/failures.rst``.
 
-The calibrate bench takes each trial code through the five level_up shifters from 1.2 V sources through 1 kohm, runs the power-up and four saturating avalanches, and takes the count that a window of 128 cycles of the 25 MHz clock would hold (5120 ns over the settled period, to the nearest whole event). It keeps a trial bit while the count is below 128, and in a sixth step keeps whichever of c and c + 1 has the count nearer 128, the lower on a tie, as trim_search does. Without mismatch at tt, calibrate and trim pick the same code:
+The calibrate bench takes each trial code through the five level_up shifters from 1.2 V sources through 1 kohm, runs the power-up and the first four events under saturating light, and takes the count that a window of 128 cycles of the 25 MHz clock would hold (5120 ns over the settled period, to the nearest whole event). It keeps a trial bit while the count is below 128, and in a sixth step keeps whichever of c and c + 1 has the count nearer 128, the lower on a tie, as trim_search does. The search itself lives in ``benches/calibrate_search.sp``, and ``calibrate`` and ``calibrate_any`` differ only in the SPAD's trigger level. Without mismatch at tt, calibrate and trim pick the same code:
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +100,7 @@ The saturating period is 0.33 to 0.35 ns longer than the isolated dead time, so 
 
 A supply step moves the dead time by 6.6 ps/mV at tt and 6.0 ps/mV at ss_cold (``supply_step`` bench, every block extracted, larger of both signs, in the CI run given in the README): a 100 mV step with a 1 ns edge in mid-ramp moves it by 1.67% and 1.57%. With the DAC's schematic it was 1.0% and 0.85% (``doc/layout.rst``).
 
-The SPAD is a bench element (``benches/spad.sp``): breakdown 10 V, excess bias 2.5 V from a 12.5 V supply through 50 ohm and 10 pF, 60 fF, 500 ohm, 100 ps build-up, 100 uA latching current, triggered by a photon only at 2.25 V of excess bias or more, and counting its own avalanches. The ``reset_photon`` bench lowers only the trigger level, so that photons during the reset can fire it. Light pulses from repeated sources are 200 ps wide (100 ps in the reset sweep).
+The SPAD is a bench element (``benches/spad.sp``): breakdown 10 V, excess bias 2.5 V from a 12.5 V supply through 50 ohm and 10 pF, 60 fF, 500 ohm, 100 ps build-up, 100 uA latching current, triggered by a photon only at 2.25 V of excess bias or more, and counting its own avalanches. The ``reset_photon`` and ``calibrate_any`` benches lower only the trigger level, to the 0.05 V at which the avalanche can sustain itself, so that photons during the reset fire it, as they fire a real SPAD. Such a SPAD can fire twice in one cycle, once in the reset and once more as the quench lifts the anode through that level, so these benches count events rather than avalanches where they need a period. Light pulses from repeated sources are 200 ps wide (100 ps in the reset sweep).
 
 Every statistics line of a bench (``rowline``, ``colline``) ends in ``benches/lines.sp``: 45 kohm of rppd to the 1.2 V rail and 30 fF of wire, as a line of the tile would end in its receiver's pull-up. The line is back up within a few ns of each event, so every event finds it in the same state. Its current comes from the 1.2 V rail and is not part of the supply bench's 3.3 V figure.
 

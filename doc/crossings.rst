@@ -67,6 +67,9 @@ Benches
    * - quench path
      - ``quench``
      - an isolated photon, then saturating light
+   * - reset and stall gate
+     - ``reset_photon``
+     - photons swept through the reset and light that stays on, SPAD firing at any sustainable excess bias
    * - level_up, level_down
      - ``shifters``
      - delays, the event pulse at the receiver and static current
@@ -87,40 +90,60 @@ Results
      - Verdict
    * - ss_cold_high
      - deadtime
-     - code 0 68.4 ns, code 31 23.3 ns
+     - code 0 68.6 ns, code 31 23.4 ns
      - range_long and range_short met
    * - ff_hot_low
      - deadtime
-     - code 0 63.6 ns, code 31 22.2 ns
+     - code 0 63.9 ns, code 31 22.4 ns
      - range_long and range_short met
    * - ss_bcs_hot
      - deadtime
-     - code 0 66.4 ns, code 31 23.6 ns
+     - code 0 66.7 ns, code 31 23.8 ns
      - range_long and range_short met
    * - ff_wcs_cold
      - deadtime
-     - code 0 66.4 ns, code 31 22.3 ns
+     - code 0 66.6 ns, code 31 22.4 ns
      - range_long and range_short met
    * - ss_cold_high
      - quench
-     - quench 0.69 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles;
-       timeout 2.75 ns, longest reset 1.16 ns, shortest period 40.7 ns
+     - quench 0.74 ns, peak 1.69 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 0.43 ns with the anode at 0.82 V, normal reset 0.50 ns
      - quench_time and peak_current met
    * - ff_hot_low
      - quench
-     - quench 0.73 ns, peak 1.66 mA, overlap 0 ps, 13 saturating cycles;
-       timeout 4.09 ns, longest reset 1.30 ns, shortest period 38.3 ns
+     - quench 0.74 ns, peak 1.70 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 0.44 ns with the anode at 0.65 V, normal reset 0.51 ns
      - quench_time and peak_current met
    * - ss_bcs_hot
      - quench
-     - quench 0.97 ns, peak 1.64 mA, overlap 0 ps, 13 saturating cycles;
-       timeout 4.88 ns, longest reset 1.61 ns, shortest period 40.1 ns
+     - quench 0.92 ns, peak 1.67 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 0.51 ns with the anode at 0.68 V, normal reset 0.61 ns
      - quench_time and peak_current met
    * - ff_wcs_cold
      - quench
-     - quench 0.54 ns, peak 1.68 mA, overlap 0 ps, 13 saturating cycles;
-       timeout 2.35 ns, longest reset 0.94 ns, shortest period 39.3 ns
+     - quench 0.58 ns, peak 1.71 mA, overlap 0 ps, 13 saturating cycles;
+       timeout 0.39 ns with the anode at 0.77 V, normal reset 0.43 ns
      - quench_time and peak_current met
+   * - ss_cold_high
+     - reset_photon
+     - slowest quench 0.88 ns, peak 1.68 mA, balance 0.82 V above the
+       trip, no miss
+     - works
+   * - ff_hot_low
+     - reset_photon
+     - slowest quench 0.95 ns, peak 1.69 mA, balance 1.06 V above the
+       trip, no miss
+     - works
+   * - ss_bcs_hot
+     - reset_photon
+     - slowest quench 1.14 ns, peak 1.66 mA, balance 1.03 V above the
+       trip, no miss
+     - works
+   * - ff_wcs_cold
+     - reset_photon
+     - slowest quench 0.75 ns, peak 1.71 mA, balance 0.84 V above the
+       trip, no miss
+     - works
    * - ss_cold_high
      - shifters
      - level_up 0.45 ns rise, 1.17 ns fall; level_down 0.29 ns rise,
@@ -163,13 +186,14 @@ Results
      - works, monotonic
 
 No block stops working or misses a row at a crossing, so no crossing is
-kept as a row. The column bench, the trim bench and the ``reset_photon``
-case were not run at the crossings. The DAC's step from code 15 to code 16
-is 0.98 of the mean step at every crossing. The reset timeout is at least
-2.5 times the longest normal reset at every crossing, so it never ends a
-normal reset, and it is shorter than a tenth of the shortest period under
-saturating light, in which the next avalanche empties it before it expires. No row holds the DAC's
-linearity, and the trim search only needs it monotonic.
+kept as a row. The column and trim benches were not run at the crossings.
+The DAC's step from code 15 to code 16 is 0.98 of the mean step at every
+crossing. The reset timeout and the normal reset both run from the switch
+closing. When the timeout runs out, a normal reset has the anode at 0.65 to
+0.82 V, well below the stall gate's 1.3 to 1.6 V trip, so the gate never
+acts on a normal reset, and an avalanche in the reset is quenched within
+1.14 ns. No row holds the DAC's linearity, and the trim search only needs it
+monotonic.
 
 SPAD bias before the 3.3 V rail
 -------------------------------
@@ -196,27 +220,27 @@ four extracted blocks.
    * - tt
      - 1.09 mA
      - 1.90 V
-     - 13.8 ns
-     - 211 ns
-     - 39.8 ns
+     - 13.7 ns
+     - 215 ns
+     - 40.1 ns
    * - ss_hot
      - 1.10 mA
      - 1.90 V
      - 14.6 ns
-     - 233 ns
-     - 40.2 ns
+     - 238 ns
+     - 40.5 ns
    * - ss_cold
-     - 1.05 mA
+     - 1.06 mA
      - 1.92 V
-     - 15.0 ns
-     - 259 ns
-     - 38.4 ns
+     - 14.8 ns
+     - 263 ns
+     - 38.6 ns
    * - ff_cold
      - 1.11 mA
      - 1.89 V
      - 12.8 ns
-     - 182 ns
-     - 39.3 ns
+     - 185 ns
+     - 39.5 ns
 
 Times are counted from the start of the 20 ns rail ramp. With the rail
 absent, the avalanche latches and its whole current (about 1.1 mA a pixel)

@@ -25,7 +25,7 @@ Block diagram
    | switch + rppd limiter (also the reset)   sense inverter (1.1 to 1.2 V) |
    | hold latch -> break-before-make -> quench pull-up       arm latch      |
    | hold-off timer: hbias mirror -> PMOS source -> MOS capacitor -> trip   |
-   | reset timeout (about 1.5 ns)                                           |
+   | reset timeout (0.35 to 0.55 ns) -> stall gate                          |
    | one-shot -> output inverter -> transmission gate -> col                |
    |                            -> rowline, colline pull-downs              |
    +-----^--------------------------------------------------|--------------+
@@ -53,10 +53,17 @@ the DAC current ``hbias``. When the capacitor reaches the threshold stage,
 the quench is released, and only after the quench gate is back at VDD does
 the switch close, so quench and reset never conduct together. The switch
 pulls the anode down through the limiter until the anode is below the trip,
-when the arm latch ends the reset and empties the timer capacitor. If a
-photon fires the SPAD during the reset, so that the anode never gets below
-the trip, a reset timeout of about 1.5 ns quenches the SPAD again with a
-discharged timer, and the avalanche is counted as a new event.
+when the arm latch ends the reset and empties the timer capacitor.
+
+A photon can fire the SPAD while the reset is still pulling the anode down,
+since the SPAD fires at any positive excess bias. Its avalanche then holds
+the anode near 2 V against the limiter pair, above the trip, so the arm
+latch cannot set. A reset timeout, an RC on the kit's rppd that starts when
+the switch closes, runs out 0.35 to 0.55 ns later, by which time a normal
+reset has the anode below 1 V. An anode still above the 1.3 to 1.6 V trip of
+the stall gate then opens the switch and turns the quench on at once, and
+sets the arm latch, so that the hold latch and the one-shot follow. Such an
+avalanche is quenched within about 1.2 ns of its onset and gives one event.
 
 The dead time runs from avalanche onset until the excess bias is back at
 2.25 V. It follows
@@ -65,9 +72,11 @@ The dead time runs from avalanche onset until the excess bias is back at
 
 where the timer's charge over the DAC's unit current gives K, the DAC's base
 current in units gives n_base (13 by design), and the quench, sense and reset
-delays give t_fixed. Under saturating light the pixel fires again a short
-trigger time after each re-arm, so the saturating period is the dead time
-plus that trigger time.
+delays give t_fixed. Under saturating light the SPAD fires again as soon as
+the reset has brought its excess bias above zero, and the stall gate
+quenches it, so the saturating period differs from the dead time by the
+stall gate's wait less the end of the reset (see Saturating period and dead
+time).
 
 Pins
 ----
@@ -195,14 +204,16 @@ Production trim
 ---------------
 
 The search runs on each pixel under saturating light at 27 C and 3.3 V. Light
-is saturating when the pixel fires again as soon as it re-arms. With a
-detected photon rate R, the pixel waits on average 1/R after each re-arm, so
-the window count falls to 5120 ns / (saturating period + 1/R). For that wait
-to move the count by less than half a count at 40 ns, 1/R must be below
-0.16 ns, a detected rate above 6.4 x 10^9 per second. A lower rate makes the
-search land short by about 1/R (1 ns, or 2.5%, at 10^9 per second). These
-figures follow from the equation above, and no bench simulates light below
-saturation.
+is saturating when the SPAD fires again as soon as the reset has brought its
+excess bias above zero, early in the reset, so that every period holds the
+stall gate's wait. With a detected photon rate R, the first photon comes on
+average 1/R after the excess bias is back above zero. A photon that comes
+before the reset timeout runs out, 0.2 to 0.4 ns later, meets the stall gate
+and leaves the period as it is. A later one adds about its delay to the
+period, and the search then lands short by about 1/R (1 ns, or 2.5%, at
+10^9 per second). A detected rate of 10^10 per second or more keeps 1/R
+inside the timeout. These figures follow from the timing under Operation,
+and no bench simulates light below saturation.
 
 The window is 128 cycles of the 25 MHz clock (5.12 us), which holds 128
 events at a period of 40 ns. Each of six windows is preceded by 8 cycles in

@@ -31,8 +31,9 @@ in the README, unless it names another run.
      - high
      - The reset is the switch of the limiter pair, so it always flows
        through the limiter. The arm latch, set when the anode falls below the
-       trip, releases the reset and empties the timer capacitor. A trip while
-       the reset still conducts is quenched by the reset timeout.
+       trip, releases the reset and empties the timer capacitor. An avalanche
+       that starts while the reset still conducts is quenched by the stall
+       gate (C1).
      - ``quench`` bench, isolated photon and saturating cycles, rows
        quench_time and peak_current. Met at all four corners.
    * - DR2
@@ -120,13 +121,16 @@ in the README, unless it names another run.
        trip, leaves the pixel balanced in a DC avalanche because the sense
        edge that releases the reset never comes.
      - high
-     - A reset timeout sets the arm latch if the anode has not fallen below
-       the trip within about 1.5 ns, so the pixel quenches again with the
-       timer emptied. The quench follows the hold latch directly, so it is
-       not held off while the timer is being emptied.
+     - A reset timeout, an rppd RC started when the switch closes, runs out
+       once a normal reset has taken the anode well below 1.3 V. A stall
+       gate then finds an anode still above its 1.3 to 1.6 V trip, opens the
+       switch and starts the quench at once, and sets the arm latch so that
+       the hold and the one-shot follow.
      - ``reset_photon`` bench of the project's own configuration: the SPAD
-       fires at any excess bias that can sustain an avalanche, and photons
-       every 370 ps sweep the reset.
+       fires at any excess bias that can sustain an avalanche, photons every
+       370 ps sweep the reset, and light that stays on fires it as each
+       reset begins. Rows reset_photon_counted and reset_photon_quench, met
+       at all four corners.
    * - C2
      - A wrong code can give 60 ns under a 50 ns laser train. Every second
        pulse then meets an unarmed SPAD, both counts agree, and the function
@@ -322,6 +326,12 @@ in the README, unless it names another run.
      - The target is taken from the pixel's switched capacitance. The
        steered DAC now draws a constant 5.4 uA.
      - Row supply_current.
+   * - S1
+     - A photon early in the reset waited 2.3 to 4.9 ns for the timeout to
+       quench it, and a trim under steady light landed up to 8% low.
+     - high
+     - Stall gate after an rppd timeout (C1).
+     - Rows reset_photon_quench and trimmed_deadtime_any. Met.
 
 
 Changes to the plan
@@ -377,11 +387,12 @@ restored at 123 mV a unit after the review of the built macro (B1 and E3).
      - The kit scales mismatch with device area, so a group draws the spread
        of its units' sum, and the DAC drops from 113 to 36 devices.
    * - The one-shot starts when the hold latch is set, not on the bare sense
-       trip, and a reset timeout of about 1.5 ns ends a reset whose anode
-       stays above the trip.
+       trip, and a stall gate after a reset timeout of 0.35 to 0.55 ns
+       quenches an avalanche that holds the anode above the trip in the
+       reset.
      - A photon during the reset (case C1) never gives a sense edge. The
-       timeout quenches it, and the one-shot then still gives one event for
-       it.
+       stall gate quenches it, and the one-shot then still gives one event
+       for it.
    * - The timer capacitor is an NMOS with its channel and body on vss, and
        the threshold NMOS is 0.7 um by 0.7 um on a triode PMOS pull-up.
      - A supply step no longer reaches tcap through the capacitor (R2). The

@@ -701,3 +701,63 @@ CI time, attempt 11: the column bench with eight DACs
    ss_cold positions 0 to 2 then read 3 ps slower than positions 3 to 7
    without mismatch. The bench keeps its cap and fires the positions 50 ns
    apart, 10 ns after the previous hold-off has expired.
+
+Photons during the reset quenched only by the timeout
+   With a SPAD that fires at any excess bias that can sustain an avalanche
+   (the bench model with its trigger at ilatch times rs), a photon as the
+   reset began fired the SPAD while the anode fell through 2.45 V. The
+   avalanche then held the anode near 2.1 V against the limiter pair, above
+   the 1.1 to 1.2 V sense trip, so the arm latch never set and the hold
+   latch could not. Only the reset timeout, 2.35 to 4.87 ns after the hold
+   ended, quenched it: onset to excess bias at zero took 3.255 ns at tt,
+   4.857 at ss_hot, 3.504 at ss_cold and 2.313 at ff_cold, against 1.5 ns
+   (``signoff sim signoff/pixel_cases.toml reset_photon`` on a3e49e7 with
+   the benches of the next commit, extracted). Under light that stays on,
+   such a SPAD fired in every reset and each saturating period held the
+   timeout, so the search picked codes 11 to 14 and the dead time read
+   36.709 to 37.851 ns over the eight samples at tt, six of them under
+   37.6 ns (``calibrate_any``). The benches had missed it because the quench
+   bench fires only isolated photons on an armed pixel, the reset sweep
+   checked counts and peaks but not the quench time, and the trim and
+   calibrate benches use a SPAD that fires only at 2.25 V of excess, never
+   in the reset. Both rows are now held by the project's configuration
+   ``signoff/pixel_cases.toml``.
+
+Photons during the reset, attempt 1: a shorter timeout from the switch
+   The timeout was started when the switch gate rose, on a starved NMOS
+   0.3 um wide, and set the arm latch as before. It must not run out while a
+   normal reset still has the anode above the sense trip, or the pixel
+   quenches without a photon. On a copy of the quench bench under light that
+   stays on (schematic, SPAD at 0.05 V), the normal reset took 0.38 to
+   0.63 ns from the switch to the sense output over the four corners, and
+   the starved delay followed it poorly: at 2 um of length it was 1.03 times
+   the reset at ss_cold and ff_cold and 1.21 times at ss_hot. At 3 um, which
+   kept at least 1.37 times everywhere, the avalanche in the reset took
+   1.70 ns at ss_hot, because the arm latch, the hold latch, the
+   break-before-make and the quench gate then took 0.86 ns from the timeout
+   to the quench.
+
+Photons during the reset, attempt 2: a stall gate
+   A gate on the expired timeout and the anode itself now acts on a reset
+   that stalls: an anode still above its trip once the timeout has run opens
+   the switch and pulls the hold inverter's output low, so that the quench
+   follows in two gates, and sets the arm latch so that the hold and the
+   one-shot follow. The timeout then need only outlast the anode's fall
+   below that trip, not below the sense trip. The first gate set the hold
+   latch directly and fought its pull-down until the arm latch had set
+   (1.07 ns at ss_hot, schematic). Opening the switch and pulling the hold
+   inverter low gave 0.88 ns, but with its series NMOS pair 3 um wide the
+   gate tripped at 1.0 V, below the sense trip, where a normal reset's anode
+   stood at 0.86 V when the timeout ran out, about 30 ps of margin. The
+   anode's NMOS is now 0.7 um against a 1.2 um PMOS, a trip of 1.32 to
+   1.65 V over the corners (a DC sweep of the gate alone). The starved
+   timeout was replaced by an rppd RC (16.5 um of 0.5 um rppd on the switch
+   and a 1.5 um by 1.5 um NMOS capacitor), which tracks the anode's fall
+   through the limiter. On the schematic an RC of this kind ran out 1.45 to
+   1.56 times as long after the switch as the anode took to pass 1.6 V at
+   the four corners, where the starved NMOS gave 1.18 to 1.58, and on the
+   drawn pixel the final one gives 1.48 to 1.69 at the four corners and the
+   four crossings. On the drawn pixel every avalanche of the reset sweep is
+   quenched within 0.753 ns at ff_cold to 1.166 ns at ss_hot, and in a
+   normal reset the anode is at 0.64 to 0.81 V when the timeout runs out, at
+   the four corners and the four crossings.

@@ -13,7 +13,7 @@ The pixel script, like the other three layout scripts, takes its drawing primiti
 .. image:: pixel_layout.png
 
 
-The picture is drawn from the GDS by ``doc/plot_layout.py`` (``make picture``), with the column running up the page. Along the right side lies the one-shot resistor, folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage, the hold and arm latches with the reset timeout, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends. The timer capacitor, an NMOS of two fingers, closes the NMOS mirror's row in place of its second dummy and lies between the mirror and the threshold stage. The PMOS source faces the capacitor's first finger across the gap, so the tcap wire runs only over the second finger to the threshold stage.
+The picture is drawn from the GDS by ``doc/plot_layout.py`` (``make picture``), with the column running up the page. Along the right side lie the one-shot resistor and, below it, the reset timeout's resistor, each folded in three stripes. Four pairs of rows follow to the left, each an NMOS row and a PMOS row facing each other across a gap: the one-shot and output stage with the stall gate's pull-downs on the switch and the hold inverter, the reset timeout, the stall gate and the hold and arm latches, the limiter pair with the sense inverter, break-before-make gates and quench, and the timer. The vss and vdd rails between the pairs lie over their substrate and well taps. The timer mirrors sit side by side with dummies at their outer ends. The timer capacitor, an NMOS of two fingers, closes the NMOS mirror's row in place of its second dummy and lies between the mirror and the threshold stage. The PMOS source faces the capacitor's first finger across the gap, so the tcap wire runs only over the second finger to the threshold stage.
 
 .. list-table::
    :header-rows: 1

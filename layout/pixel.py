@@ -68,7 +68,7 @@ DEVICES = {
     "xqf_p": ("pmosHV", 2.0, 0.45, 1),
     # arm latch
     "xd_n1": ("nmosHV", 1.5, 0.45, 1),
-    "xd_n2": ("nmosHV", 0.5, 0.45, 1),
+    "xd_n2": ("nmosHV", 1.5, 0.45, 1),
     "xd_n3": ("nmosHV", 0.5, 0.45, 1),
     "xd_p1": ("pmosHV", 2.0, 0.45, 1),
     "xd_p2": ("pmosHV", 2.0, 0.45, 1),
@@ -77,13 +77,21 @@ DEVICES = {
     "xa_n2": ("nmosHV", 1.0, 0.45, 1),
     "xa_p1": ("pmosHV", 3.0, 0.45, 2),
     "xa_p2": ("pmosHV", 3.0, 0.45, 2),
-    # reset timeout
-    "xto_n": ("nmosHV", 0.5, 0.45, 1),
-    "xto_p": ("pmosHV", 0.3, 6.0, 1),
-    "xto1_n": ("nmosHV", 0.5, 0.45, 1),
-    "xto1_p": ("pmosHV", 1.0, 0.45, 1),
-    "xto2_n": ("nmosHV", 0.5, 0.45, 1),
-    "xto2_p": ("pmosHV", 1.0, 0.45, 1),
+    # reset timeout and stalled reset
+    "xto_n": ("nmosHV", 1.0, 0.45, 1),
+    "xto_p": ("pmosHV", 1.0, 0.45, 1),
+    "xto_r": ("rppd", 0.5, 5.5, 2),
+    "xto_c": ("nmosHV", 1.5, 1.5, 1),
+    "xto1_n": ("nmosHV", 1.0, 0.45, 1),
+    "xto1_p": ("pmosHV", 2.0, 0.45, 1),
+    "xst_n1": ("nmosHV", 3.0, 0.45, 2),
+    "xst_n2": ("nmosHV", 0.7, 0.45, 1),
+    "xst_p1": ("pmosHV", 0.5, 0.45, 1),
+    "xst_p2": ("pmosHV", 1.2, 0.45, 1),
+    "xsi_n": ("nmosHV", 1.5, 0.45, 1),
+    "xsi_p": ("pmosHV", 3.0, 0.45, 2),
+    "xw_n3": ("nmosHV", 4.0, 0.45, 2),
+    "xhn_s": ("nmosHV", 4.0, 0.45, 2),
     # timer
     "xtd": ("nmosHV", 1.0, 4.0, 1),
     "xtm": ("nmosHV", 1.0, 4.0, 1),
@@ -132,14 +140,16 @@ HEAD_AT = {"xtc": 4.53, "xth_p": 1.25}
 # From the bottom: the resistor band, then pairs of an NMOS and a PMOS row
 # facing each other across a gap, with a rail between pairs. A slot holds the
 # devices drawn one above the other; its entries may be tuples.
-BAND = ["xos_r"]
+BAND = ["xto_r", "xos_r"]
+BAND_SPACE = 0.8
 PAIRS = [
     ("C", "up", [
         ("xos_c", None), ("xos_d", None), ("xoi_n", "xoi_p"),
         ("xop_n2", "xop_p2"), ("xop_n1", "xop_p1"), ("xout_n", "xout_p"),
-        ("xtg_n", "xtg_p"), ("xrow", None), ("xcol", None)]),
+        ("xtg_n", "xtg_p"), ("xrow", None), ("xcol", None), ("xhn_s", None), ("xw_n3", None)]),
     ("B", "down", [
-        ("xto2_n", "xto2_p"), ("xto1_n", "xto1_p"), ("xto_n", "xto_p"),
+        ("xto_n", "xto_p"), ("xto_c", None), ("xto1_n", "xto1_p"),
+        ("xst_n1", "xst_p1"), ("xst_n2", "xst_p2"), ("xsi_n", "xsi_p"),
         ("xd_n1", "xd_p1"), ("xh_na", "xh_pa"), ("xh_nb", "xh_pb"),
         ("xh_nc", "xh_pc"), ("xhb_n2", "xhb_p2"), ("xhb_n1", "xhb_p1"),
         ("xh2_n", "xh2_p"), ("xd_n2", "xd_p2"), ("xd_n3", "xd_p3"),
@@ -163,19 +173,21 @@ PAIRS = [
 # across the cell at that x.
 NETS = {
     "vss": dict(pins="""xlim.2 xsen_n.s xh_na.s xh_nb.s xhb_n2.s xh2_n.s
+        xto_r.2 xto_c.d xto_c.s xst_n2.s xsi_n.s xw_n3.s xhn_s.s
         xw_n1.s xw_n2.s xhn_n.s xqo_n1.s xqo_n2.s xqn_n.s xqf_n.s xd_n1.s
-        xd_n2.s xd_n3.s xa_n1.s xa_n2.s xto_n.s xto1_n.s xto2_n.s xtd.s
+        xd_n2.s xd_n3.s xa_n1.s xa_n2.s xto1_n.s xtd.s
         xtm.s xtc.d xtc.s xtr.s xth_n.s xth_p.g xex_n.s xrd_n.s xos_c.d xos_c.s
         xos_d.s xoi_n.s xop_n2.s xout_n.s xrow.s xcol.s
         dmy_n1.d dmy_n1.g dmy_n1.s"""),
-    "vdd": dict(pins="""xsen_p.s xq.s xh_pa.s xh_pc.s xhb_p1.s xhb_p2.s
+    "vdd": dict(pins="""xsen_p.s xq.s xh_pa.s xh_pc.s xhb_p1.s xhb_p2.s xst_p1.s xst_p2.s xsi_p.s
         xh2_p.s xw_p1.s xhn_p.s xqo_p1.s xqn_p.s xqf_p.s xd_p1.s xa_p1.s
-        xto_p.s xto1_p.s xto2_p.s xtp.s xto.s xth_p.s xth_r.s xex_n.g
+        xto_p.s xto1_p.s xtp.s xto.s xth_p.s xth_r.s xex_n.g
         xex_p.s xrd_p.s xoi_p.s xop_p1.s xop_p2.s xout_p.s
         dmy_p1.d dmy_p1.g dmy_p1.s dmy_p2.d dmy_p2.g dmy_p2.s"""),
 
     # limiter pair and sense
-    "anode": dict(pins="xsw.d xq.d xsen_n.g xsen_p.g", at={"A": 0}),
+    "anode": dict(pins="xsw.d xq.d xsen_n.g xsen_p.g xst_n2.g xst_p2.g", at={"A": 0, "B": 3},
+                  riser="xst_n2.g"),
     "lim": dict(pins="xsw.s xlim.1", at={"A": -2}),
     "sn": dict(pins="xsen_n.d xsen_p.d xh_pa.g xh_na.g xd_n1.g xd_p1.g",
                at={"A": 2, "B": 0}, riser="xd_n1.g"),
@@ -185,16 +197,18 @@ NETS = {
         xw_p1.g xhn_n.g xhn_p.g""", at={"A": 0, "B": 0}, riser="xh_pb.d"),
     "hold_m": dict(pins="xh_pa.d xh_pb.s", at={"B": -2}),
     "hold_n": dict(pins="xh_na.d xh_nb.d xh_nc.s", at={"B": 2}),
-    "hb": dict(pins="xh_pc.g xh_nc.g xhb_n1.d xhb_p1.d xhb_p2.d xh2_n.g xh2_p.g xos_d.g",
-               at={"B": -1, "C": 1}, riser="xh_nc.g"),
+    "hb": dict(pins="xto_p.g xh_pc.g xh_nc.g xhb_n1.d xhb_p1.d xhb_p2.d xh2_n.g xh2_p.g xos_d.g",
+               at={"B": -1, "C": 1}, riser=17.9),
     "hb_m": dict(pins="xhb_n1.s xhb_n2.d", at={"B": 2}),
-    "held": dict(pins="""xh2_n.d xh2_p.d xa_n1.g xa_p1.g xto_n.g xto_p.g
+    "held": dict(pins="""xh2_n.d xh2_p.d xa_n1.g xa_p1.g
         xop_n1.g xop_p1.g xos_r.1""", at={"B": -4, "C": 0, "R": 0}, riser="xop_n1.g"),
 
     # break-before-make and quench
-    "sw": dict(pins="xsw.g xw_n1.d xw_n2.d xw_p2.d xqo_n2.g xqo_p2.g", at={"A": -1}),
+    "sw": dict(pins="xsw.g xw_n1.d xw_n2.d xw_p2.d xqo_n2.g xqo_p2.g xto_n.g xw_n3.d",
+               at={"A": -4, "B": 4, "C": 3}, riser="xw_n3.d"),
     "sw_m": dict(pins="xw_p1.d xw_p2.s", at={"A": 3}),
-    "hold_b": dict(pins="xhn_n.d xhn_p.d xqo_n1.g xqo_p1.g", at={"A": -2}),
+    "hold_b": dict(pins="xhn_n.d xhn_p.d xqo_n1.g xqo_p1.g xhn_s.d", at={"A": -2, "C": 4},
+                   riser=27.0),
     "qon": dict(pins="xqo_n1.d xqo_n2.d xqo_p2.d xqn_n.g xqn_p.g", at={"A": -3}),
     "qon_m": dict(pins="xqo_p1.d xqo_p2.s", at={"A": 3}),
     "qn": dict(pins="xq.g xqn_n.d xqn_p.d xqf_n.g xqf_p.g", at={"A": 1}),
@@ -209,10 +223,14 @@ NETS = {
                 at={"B": 2, "D": 2}, riser="xtr.g"),
     "arm_m": dict(pins="xa_p1.d xa_p2.s", at={"B": -2}),
 
-    # reset timeout
-    "to_c": dict(pins="xto_n.d xto_p.d xto1_n.g xto1_p.g", at={"B": -1}),
-    "to_b": dict(pins="xto1_n.d xto1_p.d xto2_n.g xto2_p.g", at={"B": 0}),
-    "timeout": dict(pins="xto2_n.d xto2_p.d xd_n2.g xd_p2.g", at={"B": -5}),
+    # reset timeout and stall gate
+    "to_c": dict(pins="xto_n.d xto_p.d xto_c.g xto1_n.g xto1_p.g", at={"B": 3}),
+    "to_r": dict(pins="xto_n.s xto_r.1", at={"B": 1, "R": 0}, riser="xto_n.s"),
+    "timeout": dict(pins="xto1_n.d xto1_p.d xst_n1.g xst_p1.g", at={"B": 0}),
+    "stall_m": dict(pins="xst_n1.s xst_n2.d", at={"B": 2}),
+    "stall_n": dict(pins="xst_n1.d xst_p1.d xst_p2.d xsi_n.g xsi_p.g", at={"B": -2}),
+    "stall": dict(pins="xsi_n.d xsi_p.d xd_n2.g xd_p2.g xw_n3.g xhn_s.g",
+                  at={"B": -5, "C": 2}, riser="xw_n3.g"),
 
     # timer
     "hbias": dict(pins="xtd.d xtd.g xtm.g", at={"D": 1}),
@@ -313,7 +331,7 @@ class Pixel:
         for name in BAND:
             device = self.device(name, x, bottom)
             self.devices[name] = device
-            x += extent(name) + SLOT_SPACE
+            x += extent(name) + BAND_SPACE
             top = max(top, device.bbox.top)
         self.regions["R"] = (bottom + top) / 2
         return top

@@ -11,7 +11,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
  | switch + rppd limiter (also the reset)   sense inverter (trip 1.1 to 1.2 V) |
  | hold latch -> break-before-make -> quench pull-up          arm latch        |
  | hold-off timer: hbias mirror -> PMOS source -> MOS capacitor -> threshold   |
- | reset timeout (2.4 to 4.9 ns)                                               |
+ | reset timeout (0.35 to 0.55 ns) -> stall gate                               |
  | one-shot (4.5 to 6.4 ns) -> output inverter -> transmission gate -> col     |
  |                      -> row and column pull-downs                           |
  +-----^-------------------------------------------------------|---------------+
