@@ -95,6 +95,14 @@ while k <= n
   if hold_then < half & switch_then > half
     let armed = armed + 1
 
+    * under the light that stays on, one reset's onset to the next
+    if onset > t_off
+      if steady_last > 0
+        let steady_period = onset - steady_last
+      end
+      let steady_last = onset
+    end
+
     * An avalanche that starts at 2 V or more in the reset falls to its
     * balance with the pair and stays there until the switch opens.
     meas tran level_then find v(anode) at=$&onset
@@ -107,14 +115,6 @@ while k <= n
         let in_reset = in_reset + 1
         if level < balance
           let balance = level
-        end
-
-        * under the light that stays on, one reset's onset to the next
-        if onset > t_off
-          if steady_last > 0
-            let steady_period = onset - steady_last
-          end
-          let steady_last = onset
         end
       end
     end

@@ -49,7 +49,7 @@ To repeat every run below, type::
 
    make crossings
 
-Every figure on this page comes from that run, with the four drawn blocks
+Every figure on this page comes from that run on the circuits of 555d7b0, with the four drawn blocks
 extracted (the DAC with its fingers merged, as in CI).
 
 Benches

@@ -261,11 +261,17 @@ corner's parameters into ``model_parameters.txt`` and its curve into
 Saturating period and dead time
 -------------------------------
 
-The search measures the saturating period, which is longer than the dead
-time of an isolated photon by the trigger time, the time from re-arm to the
-next avalanche onset under continuous light. The trimmed dead time therefore
-lies that much below 40 ns. The model bench gives the trigger time at each
-corner (every block extracted):
+The search measures the saturating period, which differs from the dead time
+of an isolated photon. A real SPAD fires at any positive excess bias, so
+under light that stays on it fires again early in the reset, and the stall
+gate quenches it once the reset timeout has run. The period is then longer
+than the dead time by the stall gate's wait less the end of the reset, and
+the trimmed dead time lies that much below 40 ns. The table compares the
+isolated dead time at code 10 (quench bench) with the period under light
+that stays on for a SPAD that fires at any sustainable excess
+(``reset_photon`` bench), and gives the trim bench's figure for the bench
+SPAD that fires only at 2.25 V of excess and so only once the pixel is
+armed. Every block is extracted, and there is no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -275,25 +281,51 @@ corner (every block extracted):
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Saturating period less dead time
+   * - Dead time at code 10
+     - 40.06 ns
+     - 40.48 ns
+     - 38.63 ns
+     - 39.45 ns
+   * - Period, SPAD firing at any excess
+     - 40.73 ns
+     - 41.63 ns
+     - 39.29 ns
+     - 39.89 ns
+   * - Difference
+     - 0.67 ns
+     - 1.15 ns
+     - 0.66 ns
+     - 0.44 ns
+   * - Period less dead time, SPAD firing at 2.25 V (trim bench, at its code)
      - 0.38 ns
-     - 0.84 ns
-     - 0.40 ns
-     - 0.04 ns
+     - 0.87 ns
+     - 0.39 ns
+     - 0.05 ns
 
-At tt the trim bench settles at code 10, with a saturating period of
-40.20 ns and a dead time of 39.84 ns.
+The dead times and the first three periods come from the CI run under
+Characteristics. The period at ff_cold comes from ``signoff sim
+signoff/pixel_cases.toml reset_photon --corner tt,ff_cold`` on the commit
+after it, whose bench also takes the period when an onset falls below 2 V;
+its tt figures are those of the CI run. At tt, the search under light that
+stays on (``calibrate_any``) picks codes 10 to 12 over eight mismatch
+samples, with periods 0.69 to 0.73 ns longer than their dead times of
+38.78 to 39.90 ns. The trim bench settles at code 10 at tt, with a
+saturating period of 40.42 ns and a dead time of 40.04 ns.
 
 Supply and temperature
 ----------------------
 
-A 100 mV step of VDD with a 1 ns edge in the middle of the hold-off ramp
-moves the dead time by 6.6 ps/mV at tt and 6.0 ps/mV at ss_cold
-(``supply_step`` bench, every block extracted), 1.67% and 1.57% of the dead
-time for the step. The tile's supply must therefore hold its noise within
-the hold-off ramp to about 60 mV for 1% of dead time. The trimmed drift row takes the code that the model's search
-picks at 27 C and 3.3 V with each corner's process, and gives its dead time
-at the corner's own temperature and supply:
+In the ``supply_step`` bench, a 100 mV fall of VDD with a 1 ns edge, 20 ns
+into a hold-off ramp that starts 150 ns after a 100 mV rise has ended, moves
+the dead time by 6.7 ps/mV at tt and 6.2 ps/mV at ss_cold (every block
+extracted), 1.68% and 1.61% of the dead time. Part of that shift comes
+through the DAC, which is still settling from the earlier edge. To hold the
+dead time within 1%, keep the supply's noise to about 60 mV over the
+hold-off and the time before it.
+
+The trimmed drift row takes the code that the model's search picks at 27 C
+and 3.3 V with each corner's process, and gives its dead time at the
+corner's own temperature and supply:
 
 .. list-table::
    :header-rows: 1
@@ -309,21 +341,22 @@ at the corner's own temperature and supply:
      - 11
      - 10
    * - Its dead time at the corner (model)
-     - 39.79 ns
-     - 38.71 ns
-     - 36.94 ns
-     - 39.21 ns
+     - 40.01 ns
+     - 38.99 ns
+     - 37.18 ns
+     - 39.39 ns
    * - Drift from 40 ns
-     - 0.53%
-     - 3.23%
-     - 7.65%
-     - 1.98%
+     - 0.02%
+     - 2.53%
+     - 7.06%
+     - 1.52%
 
 Characteristics
 ---------------
 
 Every figure comes from one run of ``.ci/run`` in a clean clone of commit
-c20cfca (``signoff run`` of ``signoff/gannet_quench.toml``, bench in the last
+555d7b0 (``signoff run`` of ``signoff/gannet_quench.toml``, and of
+``signoff/pixel_cases.toml`` for the last two rows, bench in the last
 column). Extracted means the drawn pixel, hold-off DAC and level shifters
 with their extracted wiring capacitance, the DAC with each group's fingers
 merged into one device. Typical is tt, and the corners are tt, ss at 3.0 V and 85 C
@@ -341,49 +374,49 @@ merged into one device. Typical is tt, and the corners are tt, ss at 3.0 V and 8
      - Bench
    * - quench_time
      - at most 1.5 ns
-     - 0.684 ns
-     - 0.927 ns (ss_hot)
+     - 0.717 ns
+     - 0.911 ns (ss_hot)
      - extracted
      - quench
    * - peak_current
      - at most 3.5 mA
-     - 1.664 mA
-     - 1.698 mA (ff_cold)
+     - 1.696 mA
+     - 1.730 mA (ff_cold)
      - extracted
      - quench
    * - range_long (code 0)
      - at least 60 ns
-     - 66.75 ns
-     - 64.05 ns (ss_cold)
+     - 67.02 ns
+     - 64.33 ns (ss_cold)
      - extracted
      - deadtime
    * - range_short (code 31)
      - at most 25 ns
-     - 22.88 ns
-     - 23.64 ns (ss_hot)
+     - 23.06 ns
+     - 23.89 ns (ss_hot)
      - extracted
      - deadtime
    * - trimmed_deadtime
      - 37.6 to 42.4 ns
-     - 39.24 to 40.19 ns, 8 mismatch samples
-     - 39.24 ns (tt)
+     - 39.00 to 40.35 ns, 8 mismatch samples
+     - 39.00 ns (tt)
      - extracted
      - calibrate
    * - delay_spread
      - at most 100 ps
-     - 7.8 to 18.7 ps, 5 samples
-     - 34.5 ps (ss_hot)
+     - 8.8 to 19.0 ps, 5 samples
+     - 27.2 ps (ss_hot)
      - extracted
      - column
    * - supply_current
      - at most 100 uA
-     - 66.4 uA
-     - 66.4 uA (tt only)
+     - 70.4 uA
+     - 70.4 uA (tt only)
      - extracted
      - supply
    * - model_agreement
      - at most 5%
-     - 0.42%
+     - 0.43%
      - 0.46% (ff_cold)
      - model against extracted
      - model
@@ -425,16 +458,28 @@ merged into one device. Typical is tt, and the corners are tt, ss at 3.0 V and 8
      - flow
    * - trimmed_drift (stretch)
      - at most 10%
-     - 0.53%
-     - 7.65% (ss_cold)
+     - 0.02%
+     - 7.06% (ss_cold)
      - model
      - model
    * - delay_spread_stretch (stretch)
      - at most 60 ps
-     - 18.7 ps
-     - 34.5 ps (ss_hot)
+     - 19.0 ps
+     - 27.2 ps (ss_hot)
      - extracted
      - column
+   * - reset_photon_quench (project's own)
+     - at most 1.5 ns
+     - 0.883 ns
+     - 1.166 ns (ss_hot)
+     - extracted
+     - reset_photon
+   * - trimmed_deadtime_any (project's own)
+     - 37.6 to 42.4 ns
+     - 38.78 to 39.90 ns, 8 mismatch samples
+     - 38.78 ns (tt)
+     - extracted
+     - calibrate_any
 
 Quench
 ------
@@ -443,7 +488,7 @@ Quench
 
 An isolated photon at tt (quench bench, every block extracted). The avalanche
 current peaks near 1.7 mA as the anode rises, the sense inverter fires the
-quench, and the excess bias is below zero 0.68 ns after onset.
+quench, and the excess bias is below zero 0.72 ns after onset.
 
 Spread over the eight positions
 -------------------------------

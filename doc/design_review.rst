@@ -47,7 +47,7 @@ in the README, unless it names another run.
        overdrive above the threshold that it shares with the threshold NMOS.
        The base is 13 units, which the plan allows.
      - ``deadtime`` bench, rows range_long and range_short. Met at all four
-       corners, with code 0 at 64.3 ns or more and code 31 at 23.6 ns or
+       corners, with code 0 at 64.3 ns or more and code 31 at 23.9 ns or
        less. Met at the four crossings recorded in Crossings.
    * - DR3
      - A 2.8 mA limiter balances the avalanche 50 to 80 mV above the sense
@@ -179,8 +179,8 @@ in the README, unless it names another run.
        capacitor was narrowed from 6.8 um to 6.4 um once the extraction
        showed code 31 at 24.6 ns at ss_hot.
      - Rows range_long and range_short, and the crossings. Code 0 at 64.3 ns
-       or more and code 31 at 23.6 ns or less at the corners, and 63.8 ns
-       and 23.5 ns at the crossings, at least 5% inside the range.
+       or more and code 31 at 23.9 ns or less at the corners, and 63.9 ns
+       and 23.8 ns at the crossings, at least 4% inside the range.
    * - R5
      - The plan's table of runs and CPU time did not add up and left out
        several runs.
@@ -241,7 +241,7 @@ in the README, unless it names another run.
        1 uA reference sink through 1 Gohm and 50 fF, and the eight DACs
        share one code (10) on five level_up instances, as the bench states.
        The first photon comes at 1 us, after the references settle.
-     - Row delay_spread on the column bench with eight DACs: 34.5 ps at
+     - Row delay_spread on the column bench with eight DACs: 27.2 ps at
        ss_hot, the worst of 20 runs. Met.
    * - B3
      - The drawn DAC and level shifters were not in the whole-circuit
@@ -250,7 +250,7 @@ in the README, unless it names another run.
      - The models configuration gives the pixel, the DAC and both shifters
        their layouts.
      - ``signoff/gannet_quench.toml`` in the CI run given in the README:
-       SIGNOFF PASS with all four blocks extracted, supply_step_shift 1.67%
+       SIGNOFF PASS with all four blocks extracted, supply_step_shift 1.68%
        and dac_settled 0.0079 LSB. Met.
    * - B4
      - The whole CI run took 152.3 CPU-minutes, over the 150 allowed, before
@@ -279,13 +279,14 @@ in the README, unless it names another run.
      - low
      - The shifter bench drives the drawn DAC's b4 input itself.
        level_down has no vdd port. The quench bench prints the timeout
-       (timeout_ns), the longest normal reset (reset_ns) and the shortest
-       period under saturating light (saturating_period_ns).
+       (timeout_ns) and the longest normal reset (reset_ns), both from the
+       switch closing, and the anode when the timeout runs out
+       (timeout_anode_v).
      - ``shifters`` configuration (level_up_delay 1.65 ns at ss_hot) and
-       the quench bench: the timeout is 2.35 to 4.87 ns, at least 2.6 times
-       the longest normal reset and under a tenth of the shortest period
-       under saturating light at every corner, and at the four crossings
-       (Crossings). Met.
+       the quench bench: the timeout runs out 0.35 to 0.55 ns after the
+       switch closes, with a normal reset's anode at 0.64 to 0.78 V against
+       the stall gate's 1.3 to 1.6 V trip at every corner, and at 0.65 to
+       0.82 V at the four crossings (Crossings). Met.
    * - B7
      - Layout was half of all lines with four copies of the drawing
        helpers, the README was 330 lines, and the column bench was eight
@@ -311,9 +312,8 @@ in the README, unless it names another run.
        without the step cap. The step cap elsewhere and a SPAD model without
        XSPICE parts were tried and cost more (Design failures, CI time,
        attempts 8 to 11).
-     - The whole ``.ci/run``, measured in the README. It stays over 150
-       CPU-minutes on the 8-core machine, and ``signoff/pending`` keeps it
-       open.
+     - The whole ``.ci/run``, measured in the README: 384.1 CPU-minutes for
+       555d7b0, and ``signoff/pending`` keeps it open.
    * - E3
      - 40 mV of degeneration gives gm R of about 0.4, not 1.
      - high

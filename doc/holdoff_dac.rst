@@ -230,7 +230,8 @@ before that, on this schematic with the drawn pixel and its extracted
 wiring (``signoff sim signoff/gannet_quench.toml BENCH --corner CORNERS``).
 Drawn, the DAC moves three figures: supply_step_shift to 1.67% at tt and
 1.57% at ss_cold, dac_settled to 0.0079 LSB at ss_hot, and the supply
-current to 66.4 uA, with the statistics lines now pulled up to 1.2 V.
+current to 66.4 uA, with the statistics lines now pulled up to 1.2 V (CI
+run of c20cfca).
 
 .. list-table::
    :header-rows: 1

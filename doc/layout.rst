@@ -49,19 +49,19 @@ Each device is placed by its instance name from the table of sizes (``DEVICES``)
    * - DRC
      - no violation
    * - LVS
-     - 75 devices and 9 ports match
+     - 83 devices and 9 ports match
    * - Area
      - 1115.2 um2
    * - Wiring capacitance
-     - 135.6 fF
+     - 155.7 fF
    * - Wiring on tcap
      - 7.4 fF
    * - Wiring on col, of it to colline
-     - 8.8 fF, 4.7 fF
+     - 8.9 fF, 4.7 fF
    * - Wiring on anode
-     - 3.0 fF
+     - 4.4 fF
    * - Quench time, pixel alone
-     - 0.54 to 0.93 ns (worst at ss_hot)
+     - 0.58 to 0.91 ns (worst at ss_hot)
    * - Planted fault (hold riser left out)
      - caught by LVS
 

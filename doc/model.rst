@@ -15,15 +15,15 @@ Model
      - ss_cold
      - ff_cold
    * - t_fixed
-     - 4.55 ns
-     - 5.79 ns
-     - 4.71 ns
-     - 3.78 ns
+     - 4.69 ns
+     - 5.99 ns
+     - 4.89 ns
+     - 3.88 ns
    * - K
-     - 811.3 ns
-     - 790.4 ns
-     - 774.0 ns
-     - 815.7 ns
+     - 813.1 ns
+     - 792.1 ns
+     - 775.5 ns
+     - 817.6 ns
    * - n_base
      - 13.02
      - 13.01
@@ -35,27 +35,29 @@ Model
      - 0.0999 uA
      - 0.1000 uA
    * - trigger_ns (saturating period less dead time)
-     - 0.382 ns
-     - 0.841 ns
      - 0.395 ns
-     - 0.036 ns
+     - 0.850 ns
+     - 0.402 ns
+     - 0.083 ns
    * - quench_ns
-     - 0.684 ns
-     - 0.921 ns
-     - 0.770 ns
-     - 0.541 ns
+     - 0.717 ns
+     - 0.909 ns
+     - 0.765 ns
+     - 0.581 ns
    * - path_ns (onset to event)
-     - 1.354 ns
-     - 1.949 ns
-     - 1.588 ns
-     - 1.005 ns
+     - 1.315 ns
+     - 1.896 ns
+     - 1.543 ns
+     - 0.977 ns
    * - width_ns (event pulse)
-     - 5.27 ns
+     - 5.28 ns
      - 6.39 ns
      - 5.78 ns
      - 4.57 ns
 
-The model's largest error is at code 31, where its dead time is 0.42% longer than the transistors' at tt (22.975 ns against 22.878 ns) and 0.46% at ff_cold.
+The model bench fires its saturating light at the SPAD model that triggers only at 2.25 V of excess bias, so ``trigger_ns`` is the time from the re-arm to the next onset. A SPAD that fires at any positive excess fires again in the reset instead, and the stall gate quenches it, which the model does not represent (the datasheet's Saturating period and dead time gives both).
+
+The model's largest error is at code 31, where its dead time is 0.42% longer than the transistors' at tt (23.159 ns against 23.061 ns) and 0.46% at ff_cold.
 
 Logic bench and flow
 --------------------

@@ -24,38 +24,40 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit c20cfca with a copy of the shared specification beside it. Later commits change only documents. Every whole-circuit bench simulates the four drawn blocks extracted: the pixel, the hold-off DAC (with each group's fingers merged into one device, `doc/cpu_pex.rst`) and both level shifters. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C). Every configuration in `signoff/` ends in SIGNOFF PASS, and all six planted faults are caught.
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit 555d7b0 with a copy of the shared specification beside it. Later commits change only documents and a printed figure of the reset_photon bench. Every whole-circuit bench simulates the four drawn blocks extracted: the pixel, the hold-off DAC (with each group's fingers merged into one device, `doc/cpu_pex.rst`) and both level shifters. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C). Every configuration in `signoff/` ends in SIGNOFF PASS, and all six planted faults are caught.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| quench_time | at most 1.5 ns | 0.927 ns | ss_hot | quench |
-| peak_current | at most 3.5 mA | 1.698 mA | ff_cold | quench |
-| range_long | at least 60 ns | 64.05 ns | ss_cold | deadtime |
-| range_short | at most 25 ns | 23.64 ns | ss_hot | deadtime |
-| trimmed_deadtime | 37.6 to 42.4 ns | 39.24 ns (39.24 to 40.19 ns, codes 9 to 12) | tt, 8 mismatch samples | calibrate |
-| delay_spread | at most 100 ps | 34.5 ps | ss_hot, 5 mismatch samples a corner | column, eight pixels on eight DACs |
-| supply_current | at most 100 uA | 66.4 uA | tt | supply |
+| quench_time | at most 1.5 ns | 0.911 ns | ss_hot | quench |
+| peak_current | at most 3.5 mA | 1.730 mA | ff_cold | quench |
+| range_long | at least 60 ns | 64.33 ns | ss_cold | deadtime |
+| range_short | at most 25 ns | 23.89 ns | ss_hot | deadtime |
+| trimmed_deadtime | 37.6 to 42.4 ns | 39.00 ns (39.00 to 40.35 ns, codes 9 to 12) | tt, 8 mismatch samples | calibrate |
+| delay_spread | at most 100 ps | 27.2 ps | ss_hot, 5 mismatch samples a corner | column, eight pixels on eight DACs |
+| supply_current | at most 100 uA | 70.4 uA | tt | supply |
 | function_typical, function_corners | 0 counts | 0 at every corner | all four | trim |
 | model_agreement | at most 5% | 0.46% | ff_cold | model |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | logic |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 16.76 ns, 0.290 ns | slow Liberty, 5% derate | flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 18.65 ns, 0.123 ns | fast Liberty, 5% derate | flow |
 | flow_violations | 0 | 0 | routed trim logic | flow |
-| trimmed_drift (stretch) | at most 10% | 7.65% | ss_cold, on the model | model |
-| delay_spread_stretch (stretch) | at most 60 ps | 34.5 ps | ss_hot | column |
+| trimmed_drift (stretch) | at most 10% | 7.06% | ss_cold, on the model | model |
+| delay_spread_stretch (stretch) | at most 60 ps | 27.2 ps | ss_hot | column |
 | quench_reset_overlap (own) | 0 ps | 0 ps | all four | quench |
-| supply_step_shift (own, stretch) | at most 2% | 1.67% | tt (1.57% at ss_cold) | supply_step |
+| supply_step_shift (own, stretch) | at most 2% | 1.68% | tt (1.61% at ss_cold) | supply_step |
 | dac_settled (own) | at most 0.05 LSB | 0.0079 LSB | ss_hot | model |
-| trimmed_deadtime_search (own) | 37.6 to 42.4 ns | 39.84 ns, code 10 | tt | trim |
-| reset_photon_counted, reset_photon_peak (own) | 0 counts, at most 3.5 mA | 0, 1.695 mA | all four | reset_photon (`signoff/pixel_cases.toml`) |
-| balance_margin (own) | at least 0.4 V | 0.850 V | ff_cold | reset_photon |
-| pixel_quench_time (own) | at most 1.5 ns | 0.928 ns | ss_hot | pixel alone (`signoff/pixel.toml`) |
+| trimmed_deadtime_search (own) | 37.6 to 42.4 ns | 40.04 ns, code 10 | tt | trim |
+| reset_photon_counted, reset_photon_peak (own) | 0 counts, at most 3.5 mA | 0, 1.728 mA | all four | reset_photon (`signoff/pixel_cases.toml`) |
+| reset_photon_quench (own) | at most 1.5 ns | 1.166 ns | ss_hot | reset_photon |
+| balance_margin (own) | at least 0.4 V | 0.782 V | ff_cold | reset_photon |
+| trimmed_deadtime_any (own) | 37.6 to 42.4 ns | 38.78 ns (38.78 to 39.90 ns, codes 10 to 12) | tt, 8 mismatch samples | calibrate_any (`signoff/pixel_cases.toml`) |
+| pixel_quench_time (own) | at most 1.5 ns | 0.909 ns | ss_hot | pixel alone (`signoff/pixel.toml`) |
 | dac_step_min (own) | at least 0.5 LSB | 0.953 LSB | ss_hot | DAC alone (`signoff/holdoff_dac.toml`) |
 | level_up_delay, level_down_delay (own) | at most 2.5 ns | 1.65 ns, 1.60 ns | ss_hot | shifters alone (`signoff/shifters.toml`) |
 
-The trim search picks code 10 at tt (39.84 ns), 11 at ss_hot (38.73 ns), 9 at ss_cold (39.90 ns) and 9 at ff_cold (40.87 ns), and counts all 32 laser pulses everywhere. The reset timeout (2.35 to 4.87 ns over the corners) is at least 2.6 times the longest normal reset (0.90 to 1.65 ns) and a tenth of the shortest period under saturating light (38.4 ns or more), on the quench bench. The DAC is 5,743 um2 with its rppd degeneration, gm R of the unit is 1.05 at ss_hot, and the sigma of its worst code step is 0.084 LSB against 0.208 LSB without the resistors (`make dac_mismatch`, schematic, `doc/holdoff_dac.rst`).
+The trim search picks code 10 at tt (40.04 ns), 11 at ss_hot (39.00 ns), 9 at ss_cold (40.12 ns) and 10 at ff_cold (39.44 ns), and counts all 32 laser pulses everywhere. A photon that fires the SPAD in the reset is quenched by the stall gate within 1.17 ns of its onset at every corner (1.14 ns at the crossings, `doc/crossings.rst`). The reset timeout runs out 0.35 to 0.55 ns after the switch closes, when a normal reset has the anode at 0.64 to 0.78 V, well below the stall gate's 1.3 to 1.6 V trip (quench bench). The DAC is 5,743 um2 with its rppd degeneration, gm R of the unit is 1.05 at ss_hot, and the sigma of its worst code step is 0.084 LSB against 0.208 LSB without the resistors (`make dac_mismatch`, schematic, `doc/holdoff_dac.rst`).
 
-CI_TIME_PARAGRAPH
+The whole `.ci/run` of 555d7b0 took 384.1 CPU-minutes (22,890 s user and 154 s system, `/usr/bin/time` in a clean clone with an empty HOME) and 75.4 minutes on this 8-core machine. That is far over the 150 CPU-minutes in which a 2-core CI machine would finish within CI's 120 minutes, so the run stays open in `signoff/pending`. The four trim runs and the twenty column runs take most of it (`doc/benches.rst`).
 
 ## Set-up
 
