@@ -27,8 +27,9 @@ xh2_n held hb vss vss sg13_hv_nmos w=1u l=0.45u
 xh2_p held hb vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * break-before-make: the switch opens before the quench turns on, and back
-* The quench follows the hold itself, not hb, so that a hold set by the reset
-* timeout quenches at once while the timer capacitor is still being emptied.
+* The quench follows the hold itself, not hb, so that a hold set after a
+* stalled reset keeps the quench on while the timer capacitor is still being
+* emptied.
 xw_n1 sw hold vss vss sg13_hv_nmos w=2u l=0.45u
 xw_n2 sw qoff vss vss sg13_hv_nmos w=0.5u l=0.45u
 xw_p1 sw_m hold vdd vdd sg13_hv_pmos w=4u l=0.45u
