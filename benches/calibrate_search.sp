@@ -69,8 +69,9 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 set xtrtol=3
 * Each trial stops at the fifth event of the run, once the fourth under the
 * light is past even after an event in the power-up, so that the second to
-* fourth events under the light give two settled periods. Events, not avalanches, because a
-* SPAD that fires at any excess can fire twice in one cycle.
+* fourth events under the light give two settled periods. It counts events,
+* not avalanches, because a SPAD that fires at any excess can fire twice in
+* one cycle.
 let window_ns = 128 * 40
 let target = 128
 let counts = 0 * vector(32) - 1

@@ -761,3 +761,16 @@ Photons during the reset, attempt 2: a stall gate
    quenched within 0.753 ns at ff_cold to 1.166 ns at ss_hot, and in a
    normal reset the anode is at 0.64 to 0.81 V when the timeout runs out, at
    the four corners and the four crossings.
+
+Benches with a SPAD that fires at any excess: two onsets in one cycle
+   The first run of ``calibrate_any`` on a3e49e7 took its periods from the
+   SPAD's onsets, as calibrate did. With the trigger at ilatch times rs, the
+   SPAD can start a second avalanche as the quench lifts the anode through
+   that same level, so the onsets counted two per cycle in some cycles, the
+   periods read 32.0 to 57.2 ns and the dead times 41.7 to 64.1 ns
+   (``signoff sim signoff/pixel_cases.toml calibrate_any --corner tt``). The
+   search now takes its periods from the events at the receiver, and the
+   reset_photon bench sorts an onset as met armed only while the hold is low
+   and the switch closed. Its period under light that stays on first took
+   only onsets at 2 V or more, and at ff_cold the second reset's onset read
+   1.97 V, which left no period. It now takes every onset met in the reset.
