@@ -24,7 +24,7 @@ gannet-quench is an active quench and reset front end for single-photon avalanch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit 555d7b0 with a copy of the shared specification beside it. Later commits change only documents, a comment in the pixel, the line numbers of a planted fault and a printed figure of the reset_photon bench. Every whole-circuit bench simulates the four drawn blocks extracted: the pixel, the hold-off DAC (with each group's fingers merged into one device, `doc/cpu_pex.rst`) and both level shifters. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C). Every configuration in `signoff/` ends in SIGNOFF PASS, and all six planted faults are caught.
+Every figure below comes from one run of `.ci/run` (which calls `make check`) in a clean clone of commit 555d7b0 with a copy of the shared specification beside it. Later commits change only documents, comments, the line numbers of a planted fault and a printed figure of the reset_photon bench. Every whole-circuit bench simulates the four drawn blocks extracted: the pixel, the hold-off DAC (with each group's fingers merged into one device, `doc/cpu_pex.rst`) and both level shifters. The corners are the four of the specification (tt; ss at 3.0 V and 85 C; ss at 3.0 V and -20 C; ff at 3.6 V and -20 C). Every configuration in `signoff/` ends in SIGNOFF PASS, and all six planted faults are caught.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
